@@ -1,0 +1,97 @@
+"""Phase margins, OTA gain and unity-gain frequency from the loop bench's AC files."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from meas.wrdata import MeasurementError
+
+
+def read_complex(path):
+    """Frequency and complex response from a wrdata file of one complex vector."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 3:
+        raise MeasurementError(f"{path}: expected rows of frequency, real and imaginary part")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: non-finite value")
+    frequency = data[:, 0]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError(f"{path}: frequency must be positive and rising")
+    return frequency, data[:, 1] + 1j * data[:, 2]
+
+
+def unwrapped_phase(response):
+    """Phase in degrees, unwrapped from the lowest frequency.
+
+    A loop whose low-frequency gain is negative (positive feedback) starts at -180 degrees,
+    so that its margin comes out negative.
+    """
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    if phase[0] > 90:
+        phase -= 360
+    return phase
+
+
+def unity_crossings(frequency, response):
+    """Frequencies where the magnitude falls through 1, interpolated on log scales."""
+    level = np.log10(np.abs(response))
+    index = np.nonzero((level[:-1] >= 0) & (level[1:] < 0))[0]
+    if index.size == 0:
+        raise MeasurementError("the magnitude never falls through 1")
+    logf = np.log10(frequency)
+    share = level[index] / (level[index] - level[index + 1])
+    return index, share, 10 ** (logf[index] + share * (logf[index + 1] - logf[index]))
+
+
+def phase_margin(frequency, response):
+    """Worst margin in degrees over all falling unity crossings."""
+    phase = unwrapped_phase(response)
+    index, share, _ = unity_crossings(frequency, response)
+    crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
+    return float(np.min(180 + crossing_phase))
+
+
+def unity_gain_frequency(frequency, response):
+    return float(unity_crossings(frequency, response)[2][0])
+
+
+def low_frequency_gain_db(response):
+    return float(20 * np.log10(np.abs(response[0])))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--prefix", default="loop")
+    parser.add_argument("--positions", nargs="+", default=["first", "last"])
+    args = parser.parse_args(argv)
+    try:
+        margins, common, gains, ugfs = [], [], [], []
+        for position in args.positions:
+            def path(kind):
+                return os.path.join(args.dir, f"{args.prefix}_{kind}_{position}.txt")
+
+            margins.append(phase_margin(*read_complex(path("dm"))))
+            common.append(phase_margin(*read_complex(path("cm"))))
+            frequency, gain = read_complex(path("ota"))
+            gains.append(low_frequency_gain_db(gain))
+            ugfs.append(unity_gain_frequency(frequency, gain))
+            print(f"{position}: margin {margins[-1]:.1f} deg, common mode {common[-1]:.1f} deg, "
+                  f"gain {gains[-1]:.1f} dB, ugf {ugfs[-1] / 1e6:.0f} MHz")
+        print(f"pm_deg = {min(margins):.2f}")
+        print(f"cm_pm_deg = {min(common):.2f}")
+        print(f"ota_gain_db = {min(gains):.2f}")
+        print(f"ota_ugf_mhz = {min(ugfs) / 1e6:.1f}")
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,68 @@
+.subckt couvra_load vip vin vcmi ps psb pse pseb vdd vss
+
+* phase buffers, as in the mdac
+xb1n psx1 psb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ 5 fF on the pin
+xb1p psx1 psb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ 5 fF on the pin
+xb2n psx2 psx1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ fanout 5
+xb2p psx2 psx1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 $ fanout 5
+xb3n psl psx2 vss vss sg13_lv_nmos w=24u l=0.13u ng=6 $ 0.6 pF of nmos switch gates in about 0.1 ns
+xb3p psl psx2 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 $ 0.6 pF of nmos switch gates in about 0.1 ns
+xb4n pbx1 ps vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ 5 fF on the pin
+xb4p pbx1 ps vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ 5 fF on the pin
+xb5n pbx2 pbx1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ fanout 5
+xb5p pbx2 pbx1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 $ fanout 5
+xb6n psbl pbx2 vss vss sg13_lv_nmos w=24u l=0.13u ng=6 $ 0.5 pF of pmos switch gates in about 0.1 ns
+xb6p psbl pbx2 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 $ 0.5 pF of pmos switch gates in about 0.1 ns
+
+* capacitor array, positive side
+xcfp1 sump cfp cap_cmim w=5.72u l=5.72u $ 50 fF unit, cf
+xcfp2 sump cfp cap_cmim w=5.72u l=5.72u $ 50 fF unit, cf
+xcfp3 sump cfp cap_cmim w=5.72u l=5.72u $ 50 fF unit, cf
+xcfp4 sump cfp cap_cmim w=5.72u l=5.72u $ 50 fF unit, cf
+xcap1 sump cap cap_cmim w=5.72u l=5.72u $ 50 fF unit, first half of cs
+xcap2 sump cap cap_cmim w=5.72u l=5.72u $ 50 fF unit, first half of cs
+xcbp1 sump cbp cap_cmim w=5.72u l=5.72u $ 50 fF unit, second half of cs
+xcbp2 sump cbp cap_cmim w=5.72u l=5.72u $ 50 fF unit, second half of cs
+
+* capacitor array, negative side
+xcfn1 sumn cfn cap_cmim w=5.72u l=5.72u $ 50 fF unit, cf
+xcfn2 sumn cfn cap_cmim w=5.72u l=5.72u $ 50 fF unit, cf
+xcfn3 sumn cfn cap_cmim w=5.72u l=5.72u $ 50 fF unit, cf
+xcfn4 sumn cfn cap_cmim w=5.72u l=5.72u $ 50 fF unit, cf
+xcan1 sumn can cap_cmim w=5.72u l=5.72u $ 50 fF unit, first half of cs
+xcan2 sumn can cap_cmim w=5.72u l=5.72u $ 50 fF unit, first half of cs
+xcbn1 sumn cbn cap_cmim w=5.72u l=5.72u $ 50 fF unit, second half of cs
+xcbn2 sumn cbn cap_cmim w=5.72u l=5.72u $ 50 fF unit, second half of cs
+
+* bottom-plate sampling switches
+xsfpn cfp psl vip vss sg13_lv_nmos w=44u l=0.3u ng=8 $ with xsfpp 310 ohm worst over 0.35-0.85 V at ss_cold, twice the cs half switch for twice the capacitance
+xsfpp cfp psbl vip vdd sg13_lv_pmos w=88u l=0.13u ng=16 $ short pmos, twice the nmos width
+xsapn cap psl vip vss sg13_lv_nmos w=22u l=0.3u ng=4 $ 620 ohm worst with xsapp for 100 fF, same time constant as cf
+xsapp cap psbl vip vdd sg13_lv_pmos w=44u l=0.13u ng=8 $ pairs with xsapn
+xsbpn cbp psl vip vss sg13_lv_nmos w=22u l=0.3u ng=4 $ same as xsapn
+xsbpp cbp psbl vip vdd sg13_lv_pmos w=44u l=0.13u ng=8 $ same as xsapp
+xsfnn cfn psl vin vss sg13_lv_nmos w=44u l=0.3u ng=8 $ same as xsfpn
+xsfnp cfn psbl vin vdd sg13_lv_pmos w=88u l=0.13u ng=16 $ same as xsfpp
+xsann can psl vin vss sg13_lv_nmos w=22u l=0.3u ng=4 $ same as xsapn
+xsanp can psbl vin vdd sg13_lv_pmos w=44u l=0.13u ng=8 $ same as xsapp
+xsbnn cbn psl vin vss sg13_lv_nmos w=22u l=0.3u ng=4 $ same as xsapn
+xsbnp cbn psbl vin vdd sg13_lv_pmos w=44u l=0.13u ng=8 $ same as xsapp
+
+* top-plate switches
+* driven straight from the pin, so that they open before the comparators, strobed by the
+* aligned complement, kick the inputs
+xtd sump pse sumn vss sg13_lv_nmos w=20u l=0.13u ng=4 $ 180 ohm across the summing nodes carries the differential charge, 10 fF per node
+xtp sump pse vcmi vss sg13_lv_nmos w=3u l=0.13u ng=1 $ common mode only, small for the summing-node budget
+xtn sumn pse vcmi vss sg13_lv_nmos w=3u l=0.13u ng=1 $ same as xtp
+
+* estimated wiring
+cwsp sump vss 6f $ estimated wiring, summing node
+cwsn sumn vss 6f $ estimated wiring, summing node
+cwfp cfp vss 10f $ estimated wiring and bottom-plate parasitic of cf
+cwfn cfn vss 10f $ estimated wiring and bottom-plate parasitic of cf
+cwap cap vss 5f $ estimated wiring and bottom-plate parasitic
+cwbp cbp vss 5f $ estimated wiring and bottom-plate parasitic
+cwan can vss 5f $ estimated wiring and bottom-plate parasitic
+cwbn cbn vss 5f $ estimated wiring and bottom-plate parasitic
+
+.ends couvra_load

@@ -14,7 +14,7 @@ rthn thn_src thn 50
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 12.4n 25n)
 rclk clk_src clk 50
 
-* signal 1 mV below, above, above, below and below the threshold, changed during reset
+* signal 1 mV below, below, above, above and below the threshold, changed during reset
 vinp inp_src 0 pwl(0 0.5995 42n 0.5995 42.2n 0.6005 92n 0.6005 92.2n 0.5995)
 vinn inn_src 0 pwl(0 0.4755 42n 0.4755 42.2n 0.4745 92n 0.4745 92.2n 0.4755)
 rinp inp_src inp 50

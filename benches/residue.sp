@@ -67,7 +67,9 @@ xd4 ib4 ib4 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 $ same as the stage diode
 xd5 ib5 ib5 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 $ same as the stage diode
 xd6 ib6 ib6 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 $ same as the stage diode
 
-.option method=gear reltol=1e-4
+* the sampling networks float while they hold, so the operating point needs a shunt on
+* every node; 10 Gohm moves a held plate by under 1 uV in a phase
+.option method=gear reltol=1e-4 rshunt=1e10 itl1=1000
 
 .control
 set num_threads=1

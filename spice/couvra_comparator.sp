@@ -14,10 +14,10 @@ xmpl ol or vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ restores the winning side, w
 xmpr or ol vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ mirror of xmpl
 
 * reset
-xmrol ol clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ precharges ol in about 1 ns, small to keep ol light
+xmrol ol clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ precharges ol well within the 12 ns reset, small to keep ol light
 xmror or clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ mirror of xmrol
-* xl and xr are shorted rather than pulled to vdd, which saves 20 ps at ss_cold
-xmeq xl clk xr vdd sg13_lv_pmos w=0.5u l=0.13u $ without it xl and xr recharge unequally through the latch and the last decision biases the next by over 1 mV
+* xl and xr are shorted rather than pulled to vdd, which saves 10 ps at ss_cold
+xmeq xl clk xr vdd sg13_lv_pmos w=0.5u l=0.13u $ minimum size is enough, without it the last decision still moved the next by under 0.2 mV at ss_cold, so it is kept as margin
 
 * output buffers
 * ol and or see only these inverters, because any load that follows the held state makes the next decision depend on the last
@@ -31,7 +31,7 @@ xmerp er dr vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ mirror of the el inverter
 xmern er dr vss vss sg13_lv_nmos w=0.6u l=0.13u $ mirror of the el inverter
 
 * set-reset output stage
-xmqu q el vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ charges 20 fF of select gates plus logic in about 80 ps at ss_cold
+xmqu q el vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ 2 um for the rise into 20 fF of select gates plus logic at ss_cold
 xmqd q dr vss vss sg13_lv_nmos w=1u l=0.13u $ discharges the same load about as fast
 xmbu qb er vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ mirror of xmqu
 xmbd qb dl vss vss sg13_lv_nmos w=1u l=0.13u $ mirror of xmqd

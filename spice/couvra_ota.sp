@@ -29,38 +29,39 @@ xmb7 xref vbpt vdd vdd sg13_lv_pmos w=17u l=0.5u ng=2 $ 10 uA copy of xmb2
 xrb1 xref vss vss rppd w=1u l=46u $ 12 kohm puts the folding nodes near 0.16 V at ss_hot
 
 * nmos cascode gain boost
-xs1p lp fp vss lp sg13_lv_pmos w=4u l=0.13u ng=1 $ level shift of fp, 5 uA
-xs2p lp vbpt vdd vdd sg13_lv_pmos w=8.5u l=0.5u ng=1 $ half of xmb2 for 5 uA
-xs1n ln fn vss ln sg13_lv_pmos w=4u l=0.13u ng=1 $ matches xs1p
-xs2n ln vbpt vdd vdd sg13_lv_pmos w=8.5u l=0.5u ng=1 $ matches xs2p
-xs1r lr xref vss lr sg13_lv_pmos w=4u l=0.13u ng=1 $ same shift of xref
-xs2r lr vbpt vdd vdd sg13_lv_pmos w=8.5u l=0.5u ng=1 $ matches xs2p
-xa1p gp lp bp vss sg13_lv_nmos w=8u l=2u ng=2 $ 10 uA, long for gain
-xa2p dp lr bp vss sg13_lv_nmos w=8u l=2u ng=2 $ matches xa1p
-xa3p gp dp vdd vdd sg13_lv_pmos w=26u l=1u ng=2 $ mirror load at the density of xmb2
-xa4p dp dp vdd vdd sg13_lv_pmos w=26u l=1u ng=2 $ matches xa3p
-xa5p bp ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ 20 uA tail
-xa1n gn ln bn vss sg13_lv_nmos w=8u l=2u ng=2 $ matches xa1p
-xa2n dn lr bn vss sg13_lv_nmos w=8u l=2u ng=2 $ matches xa1p
-xa3n gn dn vdd vdd sg13_lv_pmos w=26u l=1u ng=2 $ matches xa3p
-xa4n dn dn vdd vdd sg13_lv_pmos w=26u l=1u ng=2 $ matches xa3p
-xa5n bn ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ matches xa5p
+* the boosters must cross unity well above the 120 MHz closed-loop crossing to keep their doublet out of it
+xs1p lp fp vss lp sg13_lv_pmos w=8u l=0.13u ng=2 $ level shift of fp, 20 uA for a pole near 1 GHz
+xs2p lp vbpt vdd vdd sg13_lv_pmos w=34u l=0.5u ng=4 $ twice xmb2 for 20 uA
+xs1n ln fn vss ln sg13_lv_pmos w=8u l=0.13u ng=2 $ matches xs1p
+xs2n ln vbpt vdd vdd sg13_lv_pmos w=34u l=0.5u ng=4 $ matches xs2p
+xs1r lr xref vss lr sg13_lv_pmos w=8u l=0.13u ng=2 $ same shift of xref
+xs2r lr vbpt vdd vdd sg13_lv_pmos w=34u l=0.5u ng=4 $ matches xs2p
+xa1p gp lp bp vss sg13_lv_nmos w=12u l=1u ng=2 $ 30 uA, 0.5 mS into the cascode gate for about 500 MHz
+xa2p dp lr bp vss sg13_lv_nmos w=12u l=1u ng=2 $ matches xa1p
+xa3p gp dp vdd vdd sg13_lv_pmos w=52u l=1u ng=4 $ mirror load, long for gain
+xa4p dp dp vdd vdd sg13_lv_pmos w=52u l=1u ng=4 $ matches xa3p
+xa5p bp ib vss vss sg13_lv_nmos w=30u l=0.5u ng=4 $ 60 uA tail
+xa1n gn ln bn vss sg13_lv_nmos w=12u l=1u ng=2 $ matches xa1p
+xa2n dn lr bn vss sg13_lv_nmos w=12u l=1u ng=2 $ matches xa1p
+xa3n gn dn vdd vdd sg13_lv_pmos w=52u l=1u ng=4 $ matches xa3p
+xa4n dn dn vdd vdd sg13_lv_pmos w=52u l=1u ng=4 $ matches xa3p
+xa5n bn ib vss vss sg13_lv_nmos w=30u l=0.5u ng=4 $ matches xa5p
 
 * switched-capacitor common-mode feedback
 * the refresh capacitors sit on the outputs while the stage samples and the outputs are
 * shorted, so they never load the amplify phase
-xcs1 outp cmc cap_cmim w=8.12u l=8.12u $ 100 fF sense, small beside the 1 pF load, against 0.9 pF of sink gates
+xcs1 outp cmc cap_cmim w=8.12u l=8.12u $ 100 fF sense, small beside the 1 pF load
 xcs2 outn cmc cap_cmim w=8.12u l=8.12u $ matches xcs1
-xcr1 rap rbp cap_cmim w=11.5u l=11.5u $ 200 fF refresh, a quarter of the cmc error is removed each cycle
-xcr2 ran rbn cap_cmim w=11.5u l=11.5u $ matches xcr1
-xmr1n rap ps outp vss sg13_lv_nmos w=1u l=0.13u ng=1 $ charges 200 fF well within a phase
-xmr1p rap psb outp vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ pairs with xmr1n near mid-supply
-xmr2n ran ps outn vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches xmr1n
-xmr2p ran psb outn vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ matches xmr1p
-xmr3n rap pa k3 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same as xmr1n
-xmr3p rap pab k3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ same as xmr1p
-xmr4n ran pa k3 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same as xmr1n
-xmr4p ran pab k3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ same as xmr1p
+xcr1 rap rbp cap_cmim w=18.2u l=18.2u $ 500 fF refresh, half the cmc error is removed each cycle against 0.9 pF of sink gates
+xcr2 ran rbn cap_cmim w=18.2u l=18.2u $ matches xcr1
+xmr1n rap ps outp vss sg13_lv_nmos w=2u l=0.13u ng=1 $ charges 500 fF well within a phase
+xmr1p rap psb outp vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ pairs with xmr1n near mid-supply
+xmr2n ran ps outn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ matches xmr1n
+xmr2p ran psb outn vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ matches xmr1p
+xmr3n rap pa k3 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ half of xmr1n, k3 gives only the small refresh charge
+xmr3p rap pab k3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ pairs with xmr3n
+xmr4n ran pa k3 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches xmr3n
+xmr4p ran pab k3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ matches xmr3p
 xmr5 rbp ps cmc vss sg13_lv_nmos w=1u l=0.13u ng=1 $ node near 0.35 V, nmos alone is enough
 xmr6 rbn ps cmc vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches xmr5
 xmr7 rbp pa ib vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same as xmr5

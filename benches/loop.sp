@@ -13,16 +13,16 @@ set num_threads=1
 
 * end-of-amplify levels at zero input, after 6 cycles for the cmfb
 tran 0.5n 149n
-meas tran sp1 find v(xmdac1.sump) at=149n
-meas tran sn1 find v(xmdac1.sumn) at=149n
-meas tran cm1 find v(c1) at=149n
-meas tran oc1 find v(o1p) at=149n
-meas tran on1 find v(o1n) at=149n
-meas tran sp6 find v(xmdac6.sump) at=149n
-meas tran sn6 find v(xmdac6.sumn) at=149n
-meas tran cm6 find v(c6) at=149n
-meas tran oc6 find v(o6p) at=149n
-meas tran on6 find v(o6n) at=149n
+meas tran sp1 find v(xmdac1.sump) at=149n > /dev/null
+meas tran sn1 find v(xmdac1.sumn) at=149n > /dev/null
+meas tran cm1 find v(c1) at=149n > /dev/null
+meas tran oc1 find v(o1p) at=149n > /dev/null
+meas tran on1 find v(o1n) at=149n > /dev/null
+meas tran sp6 find v(xmdac6.sump) at=149n > /dev/null
+meas tran sn6 find v(xmdac6.sumn) at=149n > /dev/null
+meas tran cm6 find v(c6) at=149n > /dev/null
+meas tran oc6 find v(o6p) at=149n > /dev/null
+meas tran on6 find v(o6n) at=149n > /dev/null
 alter vtsp1 dc = sp1
 alter vtsn1 dc = sn1
 alter vtcm1 dc = cm1
@@ -78,12 +78,12 @@ echo "output stack drain-source voltages, against 4kT/q = $&vt4 V:"
 print vds
 echo "cm_offset_mv = $&offset"
 echo "sat_margin_mv = $&margin"
-let broken = 0
+set broken = 0
 if offset > 10
-  let broken = 1
+  set broken = 1
 end
 if margin < 0
-  let broken = 1
+  set broken = 1
 end
 
 * differential loops, voltage then current injection
@@ -155,21 +155,21 @@ wrdata loop_cm_last.txt loop
 alter @icm6[acmag] = 0
 
 * gain with the residue at either end of its range
-let swing = 200
+set swing = 200
 foreach level 0.49 -0.49
   alterparam vdiff = $level
   reset
   tran 0.5n 149n
-  meas tran sp1 find v(xmdac1.sump) at=149n
-  meas tran sn1 find v(xmdac1.sumn) at=149n
-  meas tran cm1 find v(c1) at=149n
-  meas tran oc1 find v(o1p) at=149n
-  meas tran on1 find v(o1n) at=149n
-  meas tran sp6 find v(xmdac6.sump) at=149n
-  meas tran sn6 find v(xmdac6.sumn) at=149n
-  meas tran cm6 find v(c6) at=149n
-  meas tran oc6 find v(o6p) at=149n
-  meas tran on6 find v(o6n) at=149n
+  meas tran sp1 find v(xmdac1.sump) at=149n > /dev/null
+  meas tran sn1 find v(xmdac1.sumn) at=149n > /dev/null
+  meas tran cm1 find v(c1) at=149n > /dev/null
+  meas tran oc1 find v(o1p) at=149n > /dev/null
+  meas tran on1 find v(o1n) at=149n > /dev/null
+  meas tran sp6 find v(xmdac6.sump) at=149n > /dev/null
+  meas tran sn6 find v(xmdac6.sumn) at=149n > /dev/null
+  meas tran cm6 find v(c6) at=149n > /dev/null
+  meas tran oc6 find v(o6p) at=149n > /dev/null
+  meas tran on6 find v(o6n) at=149n > /dev/null
   alter vtsp1 dc = sp1
   alter vtsn1 dc = sn1
   alter vtcm1 dc = cm1
@@ -180,9 +180,22 @@ foreach level 0.49 -0.49
   alter vtcm6 dc = cm6
   alter vtod6 dc = oc6 - on6
   alter vtoc6 dc = (oc6 + on6) / 2
-    op
+  alter rsp1 = 1
+  alter rsn1 = 1
+  alter rcm1 = 1
+  alter lsp1 = 1e12
+  alter lsn1 = 1e12
+  alter lcm1 = 1e12
+  alter rsp6 = 1
+  alter rsn6 = 1
+  alter rcm6 = 1
+  alter lsp6 = 1e12
+  alter lsn6 = 1e12
+  alter lcm6 = 1e12
+  op
   let res1 = v(o1p) - v(o1n)
   let res6 = v(o6p) - v(o6n)
+  echo "input $level V: residue $&res1 V (stage 1), $&res6 V (last stage)"
   alter @vdp1[acmag] = 0.5
   alter @vdn1[acmag] = 0.5
   alter @vdp6[acmag] = 0.5
@@ -190,17 +203,17 @@ foreach level 0.49 -0.49
   ac lin 1 1k 1k
   let gain1 = db((v(o1p) - v(o1n)) / (v(xmdac1.sumn) - v(xmdac1.sump)))
   let gain6 = db((v(o6p) - v(o6n)) / (v(xmdac6.sumn) - v(xmdac6.sump)))
-  echo "input $level V: residue $&res1 V, gain $&gain1 dB (stage 1), residue $&res6 V, gain $&gain6 dB (last stage)"
-  if gain1 < swing
-    let swing = gain1
+  echo "input $level V: gain $&gain1 dB (stage 1), $&gain6 dB (last stage)"
+  if gain1 < $swing
+    set swing = "$&gain1"
   end
-  if gain6 < swing
-    let swing = gain6
+  if gain6 < $swing
+    set swing = "$&gain6"
   end
 end
-echo "ota_gain_swing_db = $&swing"
+echo "ota_gain_swing_db = $swing"
 
-if broken > 0
+if $broken > 0
   echo "error: operating point outside its checks, loop figures voided"
   echo "pm_deg = 0"
   echo "cm_pm_deg = 0"

@@ -27,24 +27,29 @@ ccheck rcheck 0 1p
 .control
 set num_threads=1
 
+* the input source only names the noise input, its gain is not used
+alter @vinp[acmag] = 1
+
 * levels at the end of sampling (CLK high) and of amplify (CLK low), after 6 cycles for the cmfb
 tran 0.5n 149n
-meas tran supply find v(vdd) at=149n
-meas tran sps find v(xmdac1.sump) at=137n
-meas tran sns find v(xmdac1.sumn) at=137n
-meas tran cms find v(c1) at=137n
-meas tran ops find v(o1p) at=137n
-meas tran ons find v(o1n) at=137n
-meas tran spa find v(xmdac1.sump) at=149n
-meas tran sna find v(xmdac1.sumn) at=149n
-meas tran cma find v(c1) at=149n
-meas tran opa find v(o1p) at=149n
-meas tran ona find v(o1n) at=149n
+meas tran supply find v(vdd) at=149n > /dev/null
+meas tran sps find v(xmdac1.sump) at=137n > /dev/null
+meas tran sns find v(xmdac1.sumn) at=137n > /dev/null
+meas tran cms find v(c1) at=137n > /dev/null
+meas tran ops find v(o1p) at=137n > /dev/null
+meas tran ons find v(o1n) at=137n > /dev/null
+meas tran spa find v(xmdac1.sump) at=149n > /dev/null
+meas tran sna find v(xmdac1.sumn) at=149n > /dev/null
+meas tran cma find v(c1) at=149n > /dev/null
+meas tran opa find v(o1p) at=149n > /dev/null
+meas tran ona find v(o1n) at=149n > /dev/null
 
 * rppd check, about 13 nV/rtHz from 10 kohm
 noise v(rcheck) vinp dec 10 1k 100g
 let rppd_nv = 1e9 * noise1.onoise_spectrum[0]
-echo "rppd check: $&rppd_nv nV/rtHz at 1 kHz"
+set rppd = "$&rppd_nv"
+echo "rppd check: $rppd nV/rtHz at 1 kHz"
+setplot tran1
 
 * sampling
 alter vclk dc = supply
@@ -61,6 +66,8 @@ alter vtod1 dc = ops - ons
 alter vtoc1 dc = (ops + ons) / 2
 noise v(sample) vinp dec 20 10k 100g
 let sampling = 1e6 * onoise_total
+set sampling = "$&sampling"
+setplot tran1
 
 * amplify
 alter vclk dc = 0
@@ -72,11 +79,11 @@ alter vtoc1 dc = (opa + ona) / 2
 noise v(o1p, o1n) vinp dec 20 10k 100g
 let amplify = 1e6 * onoise_total / 2
 
-let total = sqrt(sampling^2 + amplify^2)
-echo ".noise estimate, input referred: sampling $&sampling uV, amplify $&amplify uV"
-echo "sampling_uv = $&sampling"
+let total = sqrt($sampling^2 + amplify^2)
+echo ".noise estimate, input referred: sampling $sampling uV, amplify $&amplify uV"
+echo "sampling_uv = $sampling"
 echo "amplify_uv = $&amplify"
-if rppd_nv < 5
+if $rppd < 5
   echo "error: rppd shows no thermal noise, the estimate is not trusted"
   let total = 1e6
 end

@@ -6,8 +6,8 @@ xm1 fn inp ts ts sg13_lv_pmos w=64u l=0.13u ng=16 $ 2.6 mS at 220 uA, ss_hot, fo
 xm2 fp inn ts ts sg13_lv_pmos w=64u l=0.13u ng=16 $ matches xm1
 
 * folding current sinks, all under common-mode control
-xm3 fp cmg vss vss sg13_lv_nmos w=188u l=0.5u ng=32 $ 300 uA for the input plus output current, 38 times the ib diode against 30 for its lower drain voltage
-xm4 fn cmg vss vss sg13_lv_nmos w=188u l=0.5u ng=32 $ matches xm3
+xm3 fp cmg vss vss sg13_lv_nmos w=210u l=0.5u ng=35 $ 300 uA for the input plus output current, 42 times the ib diode, sized so the output common mode sits on k3 at typ and ss_hot
+xm4 fn cmg vss vss sg13_lv_nmos w=210u l=0.5u ng=35 $ matches xm3
 
 * output branch
 xm5 outp gp fp vss sg13_lv_nmos w=36u l=0.5u ng=6 $ 70 uA at 2 uA/um keeps the inversion coefficient low at ss_hot

@@ -11,3 +11,56 @@ Each entry is a failure met during design, with its cause and the fix.
 **Vector order at the d_cosim bridge.** ngspice maps the first node of a d_cosim vector to its most significant bit. With the order reversed, the clock reached t[2] and DOUT stayed at zero. The bench lists the nodes MSB first, and tests/test_cosim.py checks the worked case and the stage weights through the same bridge.
 
 **Run time.** The 10-cycle probe at ss_cold first took 40 CPU s per cycle. The RTL's XSPICE bridges had cut trtol to 1, and the default sparse solver was slow on 1,300 PSP devices. `.option xtrtol=7 klu` halved the time steps and the cost of each.
+
+## MDAC and OTA
+
+**OTA gain of 40 dB at ss_hot.** The NMOS cascodes of this kit give gm·ro of only 10 to 15 at 0.2 V, and the short input pair loads the folding nodes. The NMOS cascodes now have gain boosters (PMOS level-shift followers into NMOS pairs), which lifts the common-mode gain to 61 to 66 dB over the corners.
+
+**PMOS cascode bias too low.** At 1/25 of the output current density the cascode bias left 0.3 V across the top sources. It now runs at 1/10.
+
+**Reset-style CMFB loaded the ladder.** Tying the outputs to k3 while sampling dumped the OTA's 117 uA imbalance into the ladder and pulled k3 to 0.83 V. The CMFB is now switched-capacitor, with refresh capacitors charged between k3 and the ib diode in amplify and laid across the outputs while the stage samples.
+
+**Output common mode off k3.** A switched-capacitor CMFB holds the output common mode on k3 only when the sinks, at the ib diode's gate voltage, carry exactly the current they must. With half the sinks on fixed bias the balance moved by 14 mV over the corners, so every sink is now under CMFB. In amplify the sense capacitors alone (0.2 pF) drive 0.9 pF of sink gates, so a small change of the needed gate voltage moves the outputs 5.5 times as far. Stage 1 was worst, because its summing nodes drop about 50 mV in amplify. The sinks were widened from 188 um to 210 um, which puts the end-of-amplify common mode of stage 1 at +4.8 mV (typ) and +9.9 mV (ss_hot). It is still +11 mV at ff_cold and +44 mV at ss_cold, where the balance itself is off (transient probes of stage 1 and a last-stage copy, 6 cycles).
+
+**Loop crossing too low, then margin too small.** The first OTA reached only 152 MHz. Doubling gm gave a 41 degree margin, because the booster's own unity gain (about 200 MHz) and its follower pole sat near the crossing. Three times the booster current and a shorter booster pair gave 67 degrees and 292 MHz at typ.
+
+**Comparator kickback sampled.** With the top-plate switch behind the MDAC's local buffers, the comparators strobed about 100 ps before it opened, and their decision-dependent kickback was sampled (residue errors of 5 mV). The top-plate switches are now driven straight from pse. A further two-inverter delay of the comparator strobe was tried against the ss_hot residue error and changed nothing (0.518 % both ways), so it was not kept.
+
+**Switch sizes.** A resistance sweep at ss_cold (ss, 1.08 V, 0 C) set the complementary switches. NMOS at L = 0.3 um beat 0.13 and 0.5 um at equal width. No bootstrapping was needed.
+
+| Volts | 0.25 | 0.35 | 0.45 | 0.55 | 0.60 | 0.65 | 0.75 | 0.85 | 0.95 |
+|---|---|---|---|---|---|---|---|---|---|
+| sampling switch, 88 um NMOS with 176 um PMOS per side (ohm) | 23 | 33 | 59 | 135 | 156 | 111 | 48 | 28 | 20 |
+| flip switch, 16 um NMOS with 32 um PMOS (ohm) | 126 | 183 | 323 | 740 | 857 | 609 | 261 | 154 | 110 |
+
+**Feedback factor below plan.** The 64 um input pair puts about 230 fF on each summing node against the 44 fF budget, so beta is 0.31 to 0.32 instead of 0.45. The gain boosters keep the static error small in spite of it.
+
+**Bench mechanics.** Sampling networks float in DC, so the stage benches run with a 10 Gohm shunt on every node. Holds of 1e12 H stalled the transient, so the holds are 1e15 ohm with 1 fH during the transient and 1 ohm with 1e12 H after it. The amplifier is open at DC, so the hold sources also servo the outputs onto their transient levels.
+
+## Comparator, flash and ladder
+
+**Decision bench always decided one way.** With 1 pF per tap, the ladder kick of about 5 mV against the 50 ohm signal source moved the threshold by over 1 mV. The time bench now feeds the threshold pair like the signal, and the taps have 8 pF.
+
+**Hysteresis from the SR latch.** A NAND latch driven straight from the StrongARM's outputs loaded them by an amount that depended on the held state, which gave over 1.5 mV of hysteresis. The outputs now drive identical inverters only.
+
+**Alternating decisions.** A q pull-up gated straight from a latch output formed its channel during the common-mode dip, and its capacitance then depended on q. It is now driven through two inverters, and the time bench repeats decisions and checks the held state.
+
+**Slow latch at ss_cold.** L = 0.13 um latch NMOS were very slow at ss_cold (reverse short-channel effect) and were moved to L = 0.25 um. The decision time at 1 mV overdrive is still 0.633 ns at ss_cold and 0.580 ns at ss_hot against the 0.5 ns budget.
+
+**Ladder kickback.** With 1 pF per tap and 15 comparators the error before a strobe was 3.4 mV. 8 pF per tap brings it to 1.0 mV at most (k5).
+
+## Clock generator and bias
+
+**Bias current too high.** The first constant-gm core ran at 24 uA with 0.15 V across the wide NMOS at ss_hot. The resistor went from 5.2 to 9.3 kohm and the PMOS were widened.
+
+**Slow edges and long lead.** The first clock generator had 232 ps edges and a 0.61 to 0.78 ns lead at ss_cold. The drivers were enlarged and the delay line shortened.
+
+**Gap spread.** A gap made only of gate delays spread by a factor of 2.35 between ss and ff and reached 0.83 ns at ss_cold. An RC (rppd and cap_cmim) in the feedback path re-centred it.
+
+**Early phase rose first.** The late select gate had an extra drain load, so the early phase rose 3 to 6 ps before the late one. A matching always-off NMOS now loads the early gate.
+
+**Mismatch on lead and skew.** Small delay inverters pushed the lead to 0.497 ns at ss_hot and the skew to 42 ps at ss_cold under mismatch. The delay line is now an RC line, the first stages are larger, and weak cross-coupled pairs align the complements.
+
+**Start-up reference too low.** Holding the reference copy's start-up gate at vn turned the sense NMOS into a diode and the reference settled at 8.3 uA instead of 10.8 uA. It is now held at ground.
+
+**The start-up fault is caught at ss_cold only.** With the start-up gate tied to its source, leakage still starts the core at typ, ss_hot and ff_cold (1.33 to 1.77 us), because the 4:1 NMOS ratio lets the zero-current state grow. At ss_cold it never starts.

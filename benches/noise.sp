@@ -21,8 +21,9 @@ xrcheck rcheck 0 0 rppd w=1u l=38u
 ccheck rcheck 0 1p
 
 * the sampling networks float while they hold, so the operating point needs a shunt on
-* every node, 10 Gohm, which leaves the loops alone from 1 kHz up
-.option method=gear reltol=1e-4 rshunt=1e10 itl1=1000
+* every node, 1 Gohm, which leaves the loops alone from 1 kHz up and lets the operating point
+* converge at ss_cold
+.option method=gear reltol=1e-4 rshunt=1e9 itl1=1000
 
 .control
 set num_threads=1

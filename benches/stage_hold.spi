@@ -69,8 +69,7 @@ xload6 o6p o6n refn p2 p2b p2e p2eb vdd 0 couvra_load
 * short the node to its hold source at DC and resonate with the node capacitance below 1 Hz.
 * The amplifier is open at DC, so a level off by 1 uV moves the outputs by 1 mV: each hold
 * source therefore adds the difference between the output levels and their end-of-amplify
-* targets, which puts the operating point on the outputs of the transient. The common-mode hold
-* has a gain of 20, because the sink gates needed at DC differ a little from the transient's.
+* targets, which puts the operating point on the outputs of the transient.
 rsp1 xmdac1.sump ysp1 1e15 noisy=0
 rsn1 xmdac1.sumn ysn1 1e15 noisy=0
 rcm1 c1 ycm1 1e15 noisy=0
@@ -79,7 +78,7 @@ lsn1 ysn1 hsn1 1e-15
 lcm1 ycm1 hcm1 1e-15
 bsp1 hsp1 0 v=v(tsp1)+0.5*(v(o1p)-v(o1n)-v(tod1))
 bsn1 hsn1 0 v=v(tsn1)-0.5*(v(o1p)-v(o1n)-v(tod1))
-bcm1 hcm1 0 v=v(tcm1)+20*(0.5*(v(o1p)+v(o1n))-v(toc1))
+bcm1 hcm1 0 v=v(tcm1)+0.5*(v(o1p)+v(o1n))-v(toc1)
 vtsp1 tsp1 0 dc 0.35
 vtsn1 tsn1 0 dc 0.35
 vtcm1 tcm1 0 dc 0.4
@@ -93,7 +92,7 @@ lsn6 ysn6 hsn6 1e-15
 lcm6 ycm6 hcm6 1e-15
 bsp6 hsp6 0 v=v(tsp6)+0.5*(v(o6p)-v(o6n)-v(tod6))
 bsn6 hsn6 0 v=v(tsn6)-0.5*(v(o6p)-v(o6n)-v(tod6))
-bcm6 hcm6 0 v=v(tcm6)+20*(0.5*(v(o6p)+v(o6n))-v(toc6))
+bcm6 hcm6 0 v=v(tcm6)+0.5*(v(o6p)+v(o6n))-v(toc6)
 vtsp6 tsp6 0 dc 0.35
 vtsn6 tsn6 0 dc 0.35
 vtcm6 tcm6 0 dc 0.4

@@ -12,7 +12,24 @@ REFP,REFN ──► LADDER ──► thresholds and common-mode taps      BIAS �
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the schematic (no block is drawn yet). Each names the run that made it: `signoff sim signoff/couvra.toml BENCH --corner CORNER` on the committed sources, except where the text says otherwise. CI reruns every bench at every corner with `signoff run`, and its report (build/signoff/couvra/report.json) is the reference.
+
+| Row | Limit | Result | Corners | Source |
+|---|---|---|---|---|
+| sndr_typ | 44 dB or more | 47.3 dB (SFDR 56.4 dB, ENOB 7.57) | typ | schematic, adc bench |
+| sndr | 41 dB or more | 47.5 dB (ss_hot), 48.7 dB (ff_cold), **37.9 dB (ss_cold, missed)** | all four | schematic, adc bench |
+| power | 10 mW or less | 8.63 mW | typ | schematic, adc bench |
+| sndr_50msps (stretch) | 43 dB or more | 48.2 dB | typ | schematic, adc50 bench |
+| residue_error | 0.4 % or less | **0.450 % (typ), 0.577 % (ss_hot), 0.585 % (ff_cold), 2.38 % (ss_cold), missed** | all four | schematic, residue bench |
+| input_noise | 350 uV or less | 216 uV (typ), 249 uV (ss_hot), 222 uV (ss_cold), 210 uV (ff_cold), .noise estimate | all four | schematic, noise bench |
+| bias_startup | 2 us or less | 0.92 us (typ), 0.96 us (ss_hot), 0.99 us (ss_cold), 0.90 us (ff_cold) | all four | schematic, startup bench |
+| comparator_offset | within 40 mV, mean and 3 sigma | -15.3 to +20.9 mV (0 C), -19.2 to +24.2 mV (100 C), 30 samples | typ | schematic, offset bench with fixed-seed mismatch |
+| loop_phase_margin, ota_gain, ota_ugf, cm_phase_margin | 60 deg, 60 dB, 250 MHz, 45 deg | **voided by the loop bench's operating-point check** | all four | schematic, loop bench |
+| dnl, missing_codes, model_sndr, sfdr_nyquist, logic and flow rows | | not built yet | | |
+
+The noise figures at typ, ss_hot and ff_cold were taken with a common-mode hold gain of 20 in benches/stage_hold.spi, and the ss_cold one with a 1 Gohm shunt, before both settings took their committed values. Every figure not met, with its reason, is on signoff/pending. The main spectrum is below (doc/adc_spectrum_typ.png, drawn by `python3 -m meas.plot` from the typ run of the adc bench).
+
+![Output spectrum at typ, 64 samples](doc/adc_spectrum_typ.png)
 
 ## Ports
 
@@ -43,4 +60,8 @@ RESULTS_TABLE
 
 The project needs `signoff`, the project's sign-off command, which judges every row of the specification over the corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on signoff/pending. It also needs ngspice 45 with d_cosim and Icarus Verilog (the `ivlng` bridge), the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with numpy, pytest and matplotlib, and GNU make. `.ci/run` installs the Python packages and checks for the rest.
 
-RUN_TIMES
+## Run time
+
+A whole-converter run is 64 samples of a -1 dBFS, 4.375 MHz sine after 10 settling cycles, about 1,340 PSP devices with the correction RTL under d_cosim. The 10-cycle probe at ss_cold took 3.3 CPU minutes including the operating point, which set the adc bench's limit at 60 minutes. The full runs took these CPU minutes, one core each: typ 21.0, ss_hot 20.6, ss_cold 21.2, ff_cold 20.7, and the 50 MS/s run 20.6.
+
+The wall time of `.ci/run` on a clean clone, on this 8-core machine: not measured yet.

@@ -16,7 +16,7 @@ The plan was reviewed before design by reviewers who had only the specification,
      - At ss_hot (1.08 V, 100 C) an output at either end of the +-0.25 V swing leaves 0.29 V for two devices, while each needs about 4kT/q plus its overdrive. Gain at the swing ends falls to 41 to 54 dB and the static error alone reaches 0.34 to 0.44 % of Vref.
      - serious
      - PMOS input pair with the folding current in NMOS, output branch below the tail current at an inversion coefficient of 0.3 or less, cascode bias that tracks saturation voltage. Headroom is checked at ss_hot.
-     - residue bench with full-scale inputs at every corner, and the loop bench's ota_gain_swing_db. A loop run at typ gave 61.1 dB with 0.25 V per side. The residue error is still over its row (0.45 % at typ, 2.38 % at ss_cold, where stage 1 runs out of output headroom at negative full scale), so the case is open.
+     - residue bench with full-scale inputs at every corner, and the loop bench's ota_gain_swing_db. Loop runs gave 61.1 dB (typ) and 49.7 dB (ss_hot) with 0.25 V per side, so the swing target of 60 dB is missed at ss_hot. The residue error is still over its row (0.45 % at typ, 2.38 % at ss_cold, where stage 1 runs out of output headroom at negative full scale), so the case is open.
    * - R2
      - A common-mode probe at the differential break never passes through the CMFB loop, so it finds no crossing, and a CMFB of the wrong sign shows only as a railed operating point.
      - serious

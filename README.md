@@ -24,7 +24,7 @@ Figures come from the schematic (no block is drawn yet). Each names the run that
 | input_noise | 350 uV or less | 216 uV (typ), 249 uV (ss_hot), 222 uV (ss_cold), 210 uV (ff_cold), .noise estimate | all four | schematic, noise bench |
 | bias_startup | 2 us or less | 0.92 us (typ), 0.96 us (ss_hot), 0.99 us (ss_cold), 0.90 us (ff_cold) | all four | schematic, startup bench |
 | comparator_offset | within 40 mV, mean and 3 sigma | -15.3 to +20.9 mV (0 C), -19.2 to +24.2 mV (100 C), 30 samples | typ | schematic, offset bench with fixed-seed mismatch |
-| loop_phase_margin, ota_gain, ota_ugf, cm_phase_margin | 60 deg, 60 dB, 250 MHz, 45 deg | **voided by the loop bench's operating-point check** | all four | schematic, loop bench |
+| loop_phase_margin, ota_gain, ota_ugf, cm_phase_margin | 60 deg, 60 dB, 250 MHz, 45 deg | **voided at every corner by the loop bench's operating-point check** (stage 1 output common mode 21.6 to 72.7 mV above k3 against 10 mV). The voided AC data give 65 deg, 61.2 dB, 245 MHz and 92 deg at ss_hot | all four | schematic, loop bench in `signoff run` |
 | dnl, missing_codes, model_sndr, sfdr_nyquist, logic and flow rows | | not built yet | | |
 
 The noise figures at typ, ss_hot and ff_cold were taken with a common-mode hold gain of 20 in benches/stage_hold.spi, and the ss_cold one with a 1 Gohm shunt, before both settings took their committed values. Every figure not met, with its reason, is on signoff/pending. The main spectrum is below (doc/adc_spectrum_typ.png, drawn by `python3 -m meas.plot` from the typ run of the adc bench).
@@ -64,4 +64,4 @@ The project needs `signoff`, the project's sign-off command, which judges every 
 
 A whole-converter run is 64 samples of a -1 dBFS, 4.375 MHz sine after 10 settling cycles, about 1,340 PSP devices with the correction RTL under d_cosim. The 10-cycle probe at ss_cold took 3.3 CPU minutes including the operating point, which set the adc bench's limit at 60 minutes. The full runs took these CPU minutes, one core each: typ 21.0, ss_hot 20.6, ss_cold 21.2, ff_cold 20.7, and the 50 MS/s run 20.6.
 
-The wall time of `.ci/run` on a clean clone, on this 8-core machine: not measured yet.
+One `.ci/run` on a clean clone of this tree, on an 8-core machine, took 76 minutes, of which `signoff run` spent 51 minutes on the benches. It also spent 25 minutes on the copies of the CMFB-sign fault, which were stopped by hand once signoff had reported that the fault could catch nothing. That fault is no longer listed (see signoff/pending), so CI should take about 55 minutes.

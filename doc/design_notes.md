@@ -64,3 +64,13 @@ Each entry is a failure met during design, with its cause and the fix.
 **Start-up reference too low.** Holding the reference copy's start-up gate at vn turned the sense NMOS into a diode and the reference settled at 8.3 uA instead of 10.8 uA. It is now held at ground.
 
 **The start-up fault is caught at ss_cold only.** With the start-up gate tied to its source, leakage still starts the core at typ, ss_hot and ff_cold (1.33 to 1.77 us), because the 4:1 NMOS ratio lets the zero-current state grow. At ss_cold it never starts.
+
+## Recorded runs outside CI
+
+**Mismatch (review case S1).** The residue bench and the adc bench were each run once at typ with the kit's mismatch libraries for MOS, resistors and capacitors and `.option seed=7`, as copies of the run decks that `signoff sim` wrote (raw ngspice, outside CI). The residue error rose from 0.450 % to 0.800 %: every point moved by about +1.5 mV, the offset of the stage, and the errors proportional to D stayed. The whole converter with mismatch gave 49.5 dB SNDR, 57.9 dB SFDR and 8.79 mW (bias_ratio 0.996), against 47.3 dB without mismatch, so this draw shows no sign of outputs driven to the rails while stages sample.
+
+**Residue corners.** The residue bench at each corner gave 0.450 % (typ), 0.577 % (ss_hot), 0.585 % (ff_cold) and 2.38 % (ss_cold). At ss_cold the input at -0.49 V gave an 11.9 mV error, because stage 1 runs out of output headroom at negative full scale. The same corner gives the 37.9 dB SNDR of the adc bench, with output errors of up to 6 LSB for inputs near negative full scale.
+
+## Run time
+
+The 10-cycle probe of the whole converter at ss_cold took 3.3 CPU minutes, including an operating point of about 1 minute. The full adc runs took 20.6 to 21.2 CPU minutes at each corner (README, Run time). The loop bench takes about 15 to 22 CPU minutes per corner, the residue bench about 9 and the noise bench about 5.

@@ -6,7 +6,7 @@ xm1 fn inp ts ts sg13_lv_pmos w=64u l=0.13u ng=16 $ 2.6 mS at 220 uA, ss_hot, fo
 xm2 fp inn ts ts sg13_lv_pmos w=64u l=0.13u ng=16 $ matches xm1
 
 * folding current sinks, all under common-mode control
-xm3 fp cmg vss vss sg13_lv_nmos w=210u l=0.5u ng=35 $ 300 uA for the input plus output current, 42 times the ib diode, sized so the output common mode sits on k3 at typ and ss_hot
+xm3 fp cmg vss vss sg13_lv_nmos w=210u l=0.5u ng=35 $ 300 uA for the input plus output current, 42 times the ib diode, widened from 188 um to bring the stage 1 common mode within 10 mV of k3 at the end of amplify in a 6-cycle transient at typ and ss_hot
 xm4 fn cmg vss vss sg13_lv_nmos w=210u l=0.5u ng=35 $ matches xm3
 
 * output branch

@@ -54,9 +54,6 @@ setplot tran1
 
 * sampling
 alter vclk dc = supply
-alter rsp1 = 1
-alter rsn1 = 1
-alter rcm1 = 1
 alter lsp1 = 1e12
 alter lsn1 = 1e12
 alter lcm1 = 1e12

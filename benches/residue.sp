@@ -57,8 +57,8 @@ xbias vdd 0 ib1 ib2 ib3 ib4 ib5 ib6 couvra_bias
 xladder refp refn k1 k2 k3 k4 k5 0 couvra_ladder
 
 * stage 1, stage 2 and the sampling load that stands for stage 3
-xs1 inp inn r1p r1n k5 k3 refp refn refn k3 p1 p1b p1e p1eb p2 p2b ib1 hi1 lo1 vdd 0 couvra_stage
-xs2 r1p r1n r2p r2n k4 k2 refp refn refn k3 p2 p2b p2e p2eb p1 p1b ib2 hi2 lo2 vdd 0 couvra_stage
+xs1 inp inn r1p r1n k5 k3 refp refn refn k3 p1 p1b p1e p1eb p2 p2b p2e ib1 hi1 lo1 vdd 0 couvra_stage
+xs2 r1p r1n r2p r2n k4 k2 refp refn refn k3 p2 p2b p2e p2eb p1 p1b p1e ib2 hi2 lo2 vdd 0 couvra_stage
 xload r2p r2n refn p1 p1b p1e p1eb vdd 0 couvra_load
 
 * ib3 to ib6 into their own stage-like diodes

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification, the plan, the locked limits and the tool notes, and who worked concrete failing cases by hand. A second reading of the plan added case S1. The table keeps each case that held, the fix taken and the run that now covers it. Figures name the run that made them.
+The plan was reviewed before design by reviewers who had only the specification, the plan, the locked limits and the tool notes, and who worked concrete failing cases by hand. A second reading of the plan added case S1, and a review of the first whole converter added D1 to D9. The table keeps each case that held, the fix taken and the run that now covers it. Figures name the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan was reviewed before design by reviewers who had only the specification,
      - A common-mode probe at the differential break never passes through the CMFB loop, so it finds no crossing, and a CMFB of the wrong sign shows only as a railed operating point.
      - serious
      - couvra_mdac brings out cmc/cmg, the CMFB capacitor node beside the gates it drives, strapped in couvra_stage. The common-mode Tian probe breaks the loop there, and a run with no crossing fails.
-     - loop bench (cm_pm_deg) at every corner, and the planted CMFB-sign fault. The loop figures are voided by the operating-point check of R3 for now, so the fault is not caught yet (listed on signoff/pending).
+     - loop bench (cm_pm_deg) at every corner: 69.0 to 82.6 degrees. The planted CMFB-sign fault drives the stage 1 common mode 242 mV off k3 at ss_cold, the deck's operating-point check fails, and cm_phase_margin fails at every corner it was run (typ and ss_cold with `signoff sim` on a patched copy, all four in `signoff run`).
    * - R3
      - In AC and .noise the summing nodes and the CMFB node touch only capacitors, gates and open switches, so their operating point comes from leakage and gmin. Gain, bandwidth, margins and amplify noise would be taken at a railed point.
      - serious
      - The loop and noise decks hold every capacitor-only node at its end-of-amplify level from a short transient of the same deck, through paths that act below 1 Hz, and print and check the output common mode and output-device saturation.
-     - loop and noise benches at every corner. At typ the held operating point put the stage 1 output common mode 21.6 mV above k3, over the 10 mV check, and the deck voided its loop figures. The check works; the hold does not yet reproduce the transient's common mode.
+     - loop and noise benches at every corner. The first CMFB left the end-of-amplify common mode 21.6 to 72.7 mV above k3 and the deck voided its figures; after D1 it is 1.8 to 7.9 mV above k3 and every figure is taken. The loop deck also pins the outputs for its operating points after the transient, which made the operating points at the residue extremes converge.
    * - R4
      - Stage 6 drives only the flash, about 30 fF against 0.65 pF, so its crossover is 2.3 times higher and its margin about 43 degrees.
      - serious
@@ -72,3 +72,48 @@ The plan was reviewed before design by reviewers who had only the specification,
      - serious
      - A switch shorts outp to outn during the stage's sampling phase.
      - the output-reset switch is in couvra_mdac. One residue run and one whole-converter run at typ with fixed-seed mismatch in every device (seed 7) are recorded in doc/design_notes.md.
+   * - D1
+     - CMFB. The refresh capacitors sat across the outputs only while the stage sampled, and were charged against the ib diode, which carries the wrong current ratio at the wrong drain voltage. The common mode was held while sampling, not where the next stage samples, and stage 1 ended amplify 22 to 73 mV above k3.
+     - serious
+     - Refresh capacitors (75 fF) across the outputs in amplify beside 25 fF sense capacitors, recharged to k3 less the gate voltage of a 1/16 replica of one half of the OTA whose sink drain is held at xref like the folding nodes. Their cmc side opens on the early amplify phase: opened with the amplify phase, they stored the kick of the next stage's top-plate switch and left the common mode 10 to 17 mV high (doc/design_notes.md).
+     - loop bench at every corner (`signoff sim ... loop`): stage 1 ends amplify 3.9 (typ), 5.0 (ss_hot), 7.9 (ss_cold) and 1.8 mV (ff_cold) above k3, within the 10 mV check, so the loop figures are taken. The CMFB-sign fault is a [[fault]] again and fails cm_phase_margin.
+   * - D2
+     - Output stack at +-0.25 V per side and 1.08 V: the output branch runs near an inversion coefficient of 1.5 at 100 C, and the gain at the residue extremes falls to about 50 dB.
+     - serious
+     - Not repaired yet (wider output devices, re-centred cascode bias).
+     - the loop bench prints ota_gain_swing_db, the lowest gain over zero and both extremes: 51.3 dB at ss_hot, 59.6 dB at typ, 57.5 dB at ff_cold, 61.4 dB at ss_cold. Listed on signoff/pending as ota_gain_swing.
+   * - D3
+     - Feedback factor 0.31 against 0.45: the input pair puts about 120 fF on each summing node and the OTA reaches about 250 MHz at ss_hot.
+     - serious
+     - Not repaired yet (input pair sized for a feedback factor of 0.40 or more).
+     - ota_ugf: 249.6 MHz at ss_hot, missed, listed on signoff/pending.
+   * - D4
+     - The four-input comparator's threshold shrinks when its signal common mode sits above the threshold pair's, and the offset bench feeds the signal at k3.
+     - serious
+     - D1 puts the stage outputs within 8 mV of k3. The offset bench still feeds k3, and the flash-position thresholds are not measured yet.
+     - offset bench (comparator_offset) at k3 only, for now.
+   * - D5
+     - Residue bench: each point follows a +-0.24 V input, not an opposite-extreme residue, and the first point is measured about 4 cycles after the operating point.
+     - serious
+     - Not repaired yet.
+     - residue bench: 0.443 % at typ, missed, listed on signoff/pending.
+   * - D6
+     - Noise bench: the sampled term leaves out the charge that the summing-node parasitic carries.
+     - serious
+     - Not repaired yet.
+     - noise bench: 218.8 uV at typ, read without the summing-node term.
+   * - D7
+     - CI cost: the loop bench took 15 to 22 CPU minutes a corner in three transients with stiff holds.
+     - serious
+     - The loop deck runs one transient of 10 cycles (zero, then each residue extreme for a cycle), holds of 1 ohm with 1e6 H that the first operating point uses and the transient leaves alone, all four Tian probes in two ac sweeps that keep the operating point (`option noopac`), KLU and trapezoidal integration. The residue and adc decks are unchanged.
+     - README, Run time: the loop bench takes 3.5 to 4.5 minutes a corner.
+   * - D8
+     - Comments that disagree with the circuit, and couvra_load copied by hand from the MDAC's front end.
+     - minor
+     - The OTA comments touched by D1 give the currents and gate capacitance measured at typ (sinks 380 uA and 0.47 pF). The rest, and a test that compares couvra_load with couvra_mdac, are not done yet.
+     - not covered yet.
+   * - D9
+     - Amplify settling rings after a large residue step and still moves about 0.5 mV per ns at the next stage's sampling instant.
+     - serious
+     - Not repaired yet.
+     - residue bench, as D5.

@@ -70,6 +70,14 @@ def main(argv=None):
     parser.add_argument("--prefix", default="loop")
     parser.add_argument("--positions", nargs="+", default=["first", "last"])
     args = parser.parse_args(argv)
+
+    # the deck found its operating point outside the checks, printed 0 for every figure and
+    # ran no ac sweep, so its failing figures stand
+    outside = os.path.join(args.dir, f"{args.prefix}_outside_checks.txt")
+    if os.path.exists(outside):
+        print(f"{outside}: operating point outside the deck's checks, no margins taken")
+        return 0
+
     try:
         margins, common, gains, ugfs = [], [], [], []
         for position in args.positions:

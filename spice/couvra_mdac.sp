@@ -1,6 +1,6 @@
 .include couvra_ota.sp
 
-.subckt couvra_mdac vip vin outp outn fbp fbn refp refn vcmi k3 ps psb pse pa pab hi lo ib cmc cmg vdd vss
+.subckt couvra_mdac vip vin outp outn fbp fbn refp refn vcmi k3 ps psb pse pa pab pae hi lo ib cmc cmg vdd vss
 
 * phase buffers
 * each local phase comes from the opposite pin through three inverters, so the pairs stay aligned
@@ -135,7 +135,7 @@ xdbnp cbn gbn refp vdd sg13_lv_pmos w=10u l=0.13u ng=2 $ same as xdapp
 xdbnn cbn hbn refn vss sg13_lv_nmos w=5u l=0.13u ng=1 $ same as xdapn
 
 * amplifier, summing node p drives the inverting side of outp
-xota sumn sump outp outn cmc cmg k3 ib psl psbl pal pabl vdd vss couvra_ota
+xota sumn sump outp outn cmc cmg k3 vcmi ib psl psbl pal pabl pae vdd vss couvra_ota
 
 * estimated wiring
 cwsp sump vss 6f $ estimated wiring, summing node

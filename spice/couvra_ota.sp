@@ -1,20 +1,20 @@
-.subckt couvra_ota inp inn outp outn cmc cmg k3 ib ps psb pa pab vdd vss
+.subckt couvra_ota inp inn outp outn cmc cmg k3 vcmi ib ps psb pa pab pae vdd vss
 
 * input pair and tail
-xm0 ts vbps vdd vdd sg13_lv_pmos w=264u l=0.3u ng=24 $ 440 uA with 0.15 V left between vdd and the input sources at ss_cold
+xm0 ts vbps vdd vdd sg13_lv_pmos w=264u l=0.3u ng=24 $ 44 times xmb4, 580 uA at typ, 0.15 V left between vdd and the input sources at ss_cold
 xm1 fn inp ts ts sg13_lv_pmos w=64u l=0.13u ng=16 $ 2.6 mS at 220 uA, ss_hot, for 250 MHz into about 1.1 pF, short for a small summing-node load
 xm2 fp inn ts ts sg13_lv_pmos w=64u l=0.13u ng=16 $ matches xm1
 
 * folding current sinks, all under common-mode control
-xm3 fp cmg vss vss sg13_lv_nmos w=210u l=0.5u ng=35 $ 300 uA for the input plus output current, 42 times the ib diode, widened from 188 um to bring the stage 1 common mode within 10 mV of k3 at the end of amplify in a 6-cycle transient at typ and ss_hot
+xm3 fp cmg vss vss sg13_lv_nmos w=210u l=0.5u ng=35 $ half the tail plus one output branch, 380 uA and 0.47 pF of gate at typ
 xm4 fn cmg vss vss sg13_lv_nmos w=210u l=0.5u ng=35 $ matches xm3
 
 * output branch
-xm5 outp gp fp vss sg13_lv_nmos w=36u l=0.5u ng=6 $ 70 uA at 2 uA/um keeps the inversion coefficient low at ss_hot
+xm5 outp gp fp vss sg13_lv_nmos w=36u l=0.5u ng=6 $ 90 uA at typ, 2.5 uA/um
 xm6 outn gn fn vss sg13_lv_nmos w=36u l=0.5u ng=6 $ matches xm5
-xm7 outp vbpc tp vdd sg13_lv_pmos w=80u l=0.3u ng=8 $ 70 uA at 0.9 uA/um for about 0.14 V saturation at ss_hot
+xm7 outp vbpc tp vdd sg13_lv_pmos w=80u l=0.3u ng=8 $ about 1 uA/um for about 0.14 V saturation at ss_hot
 xm8 outn vbpc tn vdd sg13_lv_pmos w=80u l=0.3u ng=8 $ matches xm7
-xm9 tp vbpt vdd vdd sg13_lv_pmos w=119u l=0.5u ng=12 $ 7 times xmb2 for 70 uA, long for output resistance
+xm9 tp vbpt vdd vdd sg13_lv_pmos w=119u l=0.5u ng=12 $ 7 times xmb2, long for output resistance
 xm10 tn vbpt vdd vdd sg13_lv_pmos w=119u l=0.5u ng=12 $ matches xm9
 
 * bias from the 10 uA at ib
@@ -25,8 +25,9 @@ xmb3 vbps ib vss vss sg13_lv_nmos w=5u l=0.5u ng=1 $ 10 uA copy
 xmb4 vbps vbps vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1 $ 1/44 of xm0 for 440 uA
 xmb5 vbpc ib vss vss sg13_lv_nmos w=5u l=0.5u ng=1 $ 10 uA copy
 xmb6 vbpc vbpc vdd vdd sg13_lv_pmos w=1.2u l=0.3u ng=1 $ 10 times the density of xm7, leaves about 4kT/q plus margin across xm9
-xmb7 xref vbpt vdd vdd sg13_lv_pmos w=17u l=0.5u ng=2 $ 10 uA copy of xmb2
-xrb1 xref vss vss rppd w=1u l=46u $ 12 kohm puts the folding nodes near 0.16 V at ss_hot
+xmb7 gc vbpt vdd vdd sg13_lv_pmos w=17u l=0.5u ng=2 $ copy of xmb2, 15 uA at typ
+xmb8 gc gc xref vss sg13_lv_nmos w=2u l=0.5u ng=1 $ gc one vgs above xref, for the replica cascode
+xrb1 xref vss vss rppd w=1u l=46u $ 12 kohm puts the folding nodes near 0.17 V at typ
 
 * nmos cascode gain boost
 * the boosters must cross unity well above the 120 MHz closed-loop crossing to keep their doublet out of it
@@ -47,24 +48,37 @@ xa3n gn dn vdd vdd sg13_lv_pmos w=52u l=1u ng=4 $ matches xa3p
 xa4n dn dn vdd vdd sg13_lv_pmos w=52u l=1u ng=4 $ matches xa3p
 xa5n bn ib vss vss sg13_lv_nmos w=30u l=0.5u ng=4 $ matches xa5p
 
+* replica of one half at 1/16
+* its gate voltage is what the sinks need at the end of amplify, with its drain held at xref
+* like the folding nodes, so the cmfb reference follows the corner
+xrt rts vbps vdd vdd sg13_lv_pmos w=8.25u l=0.3u ng=1 $ 1/32 of xm0, half the tail at 1/16
+xri cmr vcmi rts rts sg13_lv_pmos w=4u l=0.13u ng=1 $ one finger of xm1 at the summing-node level, so the tail copy sees the tail's drain voltage
+xro rtp vbpt vdd vdd sg13_lv_pmos w=7.44u l=0.5u ng=1 $ 1/16 of xm9
+xrc cmr vbpc rtp vdd sg13_lv_pmos w=5u l=0.3u ng=1 $ 1/16 of xm7
+xrn cmr gc rfp vss sg13_lv_nmos w=3.6u l=0.5u ng=1 $ 24 uA near the density of xmb8, so rfp lands on xref
+xrs rfp cmr vss vss sg13_lv_nmos w=13.125u l=0.5u ng=2 $ 1/16 of xm3
+
 * switched-capacitor common-mode feedback
-* the refresh capacitors sit on the outputs while the stage samples and the outputs are
-* shorted, so they never load the amplify phase
-xcs1 outp cmc cap_cmim w=8.12u l=8.12u $ 100 fF sense, small beside the 1 pF load
-xcs2 outn cmc cap_cmim w=8.12u l=8.12u $ matches xcs1
-xcr1 rap rbp cap_cmim w=18.2u l=18.2u $ 500 fF refresh, half the cmc error is removed each cycle against 0.9 pF of sink gates
-xcr2 ran rbn cap_cmim w=18.2u l=18.2u $ matches xcr1
-xmr1n rap ps outp vss sg13_lv_nmos w=2u l=0.13u ng=1 $ charges 500 fF well within a phase
-xmr1p rap psb outp vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ pairs with xmr1n near mid-supply
-xmr2n ran ps outn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ matches xmr1n
-xmr2p ran psb outn vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ matches xmr1p
-xmr3n rap pa k3 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ half of xmr1n, k3 gives only the small refresh charge
-xmr3p rap pab k3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ pairs with xmr3n
-xmr4n ran pa k3 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches xmr3n
-xmr4p ran pab k3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ matches xmr3p
-xmr5 rbp ps cmc vss sg13_lv_nmos w=1u l=0.13u ng=1 $ node near 0.35 V, nmos alone is enough
-xmr6 rbn ps cmc vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches xmr5
-xmr7 rbp pa ib vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same as xmr5
-xmr8 rbn pa ib vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same as xmr5
+* The refresh capacitors sit across the outputs in amplify and are recharged to k3 - cmr
+* while the stage samples, so the common mode is held where the next stage samples. Their
+* cmc side opens on the early amplify phase, before the next stage's top-plate switch kicks
+* the outputs: opened with the amplify phase, the kick was stored and moved the common mode
+* by +10 to +17 mV.
+xcs1 outp cmc cap_cmim w=4.04u l=4.04u $ 25 fF sense
+xcs2 outn cmc cap_cmim w=4.04u l=4.04u $ matches xcs1
+xcr1 rap rbp cap_cmim w=7u l=7u $ 75 fF refresh, three times the sense capacitor for fast convergence, 100 fF in all on each output in amplify
+xcr2 ran rbn cap_cmim w=7u l=7u $ matches xcr1
+xmr1n rap pa outp vss sg13_lv_nmos w=1u l=0.13u ng=1 $ 75 fF well within a phase
+xmr1p rap pab outp vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ pairs with xmr1n near mid-supply
+xmr2n ran pa outn vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches xmr1n
+xmr2p ran pab outn vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ matches xmr1p
+xmr3n rap ps k3 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same as xmr1n
+xmr3p rap psb k3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ pairs with xmr3n
+xmr4n ran ps k3 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches xmr3n
+xmr4p ran psb k3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ matches xmr3p
+xmr5 rbp pae cmc vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ cmc near 0.32 V, nmos alone, narrow for little charge on the cmc side
+xmr6 rbn pae cmc vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ matches xmr5
+xmr7 rbp ps cmr vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ same as xmr5
+xmr8 rbn ps cmr vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ matches xmr7
 
 .ends couvra_ota

@@ -50,3 +50,13 @@ def test_bad_file_fails(name):
 
 def test_missing_position_fails():
     assert margin.main(["--dir", str(CASES), "--prefix", "margin", "--positions", "a", "absent"]) == 1
+
+
+def test_outside_checks_leaves_the_deck_figures(tmp_path, capsys):
+    (tmp_path / "margin_outside_checks.txt").write_text("outside\n")
+    assert margin.main(["--dir", str(tmp_path), "--prefix", "margin"]) == 0
+    assert "pm_deg" not in capsys.readouterr().out
+
+
+def test_empty_folder_fails(tmp_path):
+    assert margin.main(["--dir", str(tmp_path), "--prefix", "margin"]) == 1

@@ -18,9 +18,13 @@ Each entry is a failure met during design, with its cause and the fix.
 
 **PMOS cascode bias too low.** At 1/25 of the output current density the cascode bias left 0.3 V across the top sources. It now runs at 1/10.
 
-**Reset-style CMFB loaded the ladder.** Tying the outputs to k3 while sampling dumped the OTA's 117 uA imbalance into the ladder and pulled k3 to 0.83 V. The CMFB is now switched-capacitor, with refresh capacitors charged between k3 and the ib diode in amplify and laid across the outputs while the stage samples.
+**Reset-style CMFB loaded the ladder.** Tying the outputs to k3 while sampling dumped the OTA's 117 uA imbalance into the ladder and pulled k3 to 0.83 V. The CMFB became switched-capacitor, described in the next two entries.
 
-**Output common mode off k3.** A switched-capacitor CMFB holds the output common mode on k3 only when the sinks, at the ib diode's gate voltage, carry exactly the current they must. With half the sinks on fixed bias the balance moved by 14 mV over the corners, so every sink is now under CMFB. In amplify the sense capacitors alone (0.2 pF) drive 0.9 pF of sink gates, so a small change of the needed gate voltage moves the outputs 5.5 times as far. Stage 1 was worst, because its summing nodes drop about 50 mV in amplify. The sinks were widened from 188 um to 210 um, which puts the end-of-amplify common mode of stage 1 at +4.8 mV (typ) and +9.9 mV (ss_hot). It is still +11 mV at ff_cold and +44 mV at ss_cold, where the balance itself is off (transient probes of stage 1 and a last-stage copy, 6 cycles).
+**Output common mode off k3.** The first switched-capacitor CMFB laid its refresh capacitors across the outputs while the stage sampled and charged them to k3 less the ib diode's voltage in amplify. It held the common mode while sampling rather than at the end of amplify, and the ib diode gave the sinks' gate voltage at the wrong current ratio and drain voltage. Widening the sinks from 188 um to 210 um only moved the error around: the loop bench found stage 1's end-of-amplify common mode 21.6 (typ) to 72.7 mV (ss_cold) above k3 and voided its figures. The refresh capacitors now sit across the outputs in amplify and are recharged while the stage samples, and their reference is a 1/16 replica of one half of the OTA, with the tail copy's drain set by an input-device copy at the summing-node level and the sink copy's drain held at xref like the folding nodes.
+
+**Next stage's kick stored by the CMFB.** With the refresh in amplify the common mode still sat 10.9 mV (typ) to 17 mV (ff_cold) above k3, although cmc was within 2 mV of the replica (transient probes of stage 1 and a last-stage copy, 12 cycles). Narrower refresh switches and a larger refresh capacitor reduced it, a longer amplify phase (100 ns clock) left +9 mV, and opening the cmr-side switches on the early sampling phase or delaying the output-side switches changed nothing. The cause was timing. The refresh capacitors opened with the amplify phase, after the next stage's early phase had opened its top-plate switch, whose charge kicks the outputs, so the CMFB stored the kicked level and settled the level before the kick above k3. The cmc side of the refresh capacitors now opens on the early amplify phase (pae, the next stage's early sampling phase). The same probes then gave +3.1 (typ), +3.2 (ss_hot), +1.5 (ff_cold) and +6.6 mV (ss_cold, still settling).
+
+**Slow CMFB start-up in the stage benches.** From a dc point in which cmc floats, the outputs start at the supply, and each cycle the refresh removes only part of the error: 30 mV was left after 10 cycles at typ with 50 fF sense and refresh capacitors. The sense capacitor is now 25 fF and the refresh capacitor 75 fF, which keeps 100 fF on each output in amplify, and the loop and noise decks start from an operating point in which the summing-node and cmc holds set typical levels.
 
 **Loop crossing too low, then margin too small.** The first OTA reached only 152 MHz. Doubling gm gave a 41 degree margin, because the booster's own unity gain (about 200 MHz) and its follower pole sat near the crossing. Three times the booster current and a shorter booster pair gave 67 degrees and 292 MHz at typ.
 
@@ -35,7 +39,7 @@ Each entry is a failure met during design, with its cause and the fix.
 
 **Feedback factor below plan.** The 64 um input pair puts about 230 fF on each summing node against the 44 fF budget, so beta is 0.31 to 0.32 instead of 0.45. The gain boosters keep the static error small in spite of it.
 
-**Bench mechanics.** Sampling networks float in DC, so the stage benches run with a 10 Gohm shunt on every node. Holds of 1e12 H stalled the transient, so the holds are 1e15 ohm with 1 fH during the transient and 1 ohm with 1e12 H after it. The amplifier is open at DC, so the hold sources also servo the outputs onto their transient levels.
+**Bench mechanics.** Sampling networks float in dc, so the stage benches run with a 10 Gohm shunt on every node. The first loop deck held the capacitor-only nodes with 1e15 ohm and 1 fH during its transients, which made them about twice as slow (100 ns of the loop harness at typ: 99.7 CPU s, against 47.6 s with no holds and 53.8 s with 1 ohm and 1e6 H). The holds are now 1 ohm with 1e6 H during the transient and 1e12 H after it. The amplifier is open at dc, so the hold sources also servo the outputs onto their transient levels. With only that servo, the operating points at the swing ends failed at some corners (singular matrix, then a failed transient operating point), and stepping the targets did not help, because ngspice starts every operating point from scratch. The loop deck now also pins the outputs after its transient, and every level converges.
 
 ## Comparator, flash and ladder
 
@@ -73,4 +77,4 @@ Each entry is a failure met during design, with its cause and the fix.
 
 ## Run time
 
-The 10-cycle probe of the whole converter at ss_cold took 3.3 CPU minutes, including an operating point of about 1 minute. The full adc runs took 20.6 to 21.2 CPU minutes at each corner (README, Run time). The loop bench takes about 15 to 22 CPU minutes per corner, the residue bench about 9 and the noise bench about 5.
+The 10-cycle probe of the whole converter at ss_cold took 3.3 CPU minutes, including an operating point of about 1 minute. The full adc runs took 20.6 to 21.2 CPU minutes at each corner (README, Run time). The first loop bench took about 15 to 22 CPU minutes per corner, in three transients with stiff holds and ten ac sweeps. It now runs one transient of 10 cycles, all four Tian probes in two ac sweeps with the operating point kept between them (`option noopac`), KLU and trapezoidal integration (the same figures as gear in 20 % less time). The residue bench takes about 9 CPU minutes and the noise bench about 5.

@@ -76,6 +76,10 @@ option noopac
 set broken = 0
 set swing = 200
 foreach k 0 1 2
+  * the residue extremes mean nothing once the zero level has failed its checks
+  if $broken > 0
+    break
+  end
   setplot $tranplot
   alter vtsp1 dc = hsp1[$k]
   alter vtsn1 dc = hsn1[$k]

@@ -46,7 +46,7 @@ meas tran opa find v(o1p) at=149n > /dev/null
 meas tran ona find v(o1n) at=149n > /dev/null
 
 * rppd check, about 13 nV/rtHz from 10 kohm
-noise v(rcheck) vinp dec 10 1k 100g
+noise v(rcheck) vinp dec 1 1k 10k
 let rppd_nv = 1e9 * noise1.onoise_spectrum[0]
 set rppd = "$&rppd_nv"
 echo "rppd check: $rppd nV/rtHz at 1 kHz"

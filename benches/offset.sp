@@ -28,7 +28,7 @@ cqb qb 0 20f
 * search from -100 mV to +100 mV about the 125 mV threshold, decision read after the third strobe
 .csparam bisect_low=0.025
 .csparam bisect_high=0.225
-.csparam bisect_resolution=1e-4
+.csparam bisect_resolution=5e-4
 .csparam bisect_tstep=20p
 .csparam bisect_tstop=66n
 .csparam bisect_tread=65n

@@ -14,7 +14,8 @@ vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
 rclk clk_source clk 50
 
 * input through 50 ohm per side
-* each measured sample follows one that leaves the opposite extreme residue
+* each measured sample follows one that leaves the opposite extreme residue; the sequence
+* starts after 8 cycles at zero, by which the cmfb has settled from its start at the supply
 vinp inp_source 0 pwl(
 + 0 0.6 51n 0.6 51.3n 0.72 76n 0.72 76.3n 0.355 101n 0.355 101.3n 0.72
 + 126n 0.72 126.3n 0.4 151n 0.4 151.3n 0.72 176n 0.72 176.3n 0.45 201n 0.45 201.3n 0.48
@@ -24,7 +25,7 @@ vinp inp_source 0 pwl(
 + 526n 0.48 526.3n 0.63 551n 0.63 551.3n 0.48 576n 0.48 576.3n 0.661 601n 0.661 601.3n 0.72
 + 626n 0.72 626.3n 0.664 651n 0.664 651.3n 0.72 676n 0.72 676.3n 0.7 701n 0.7 701.3n 0.48
 + 726n 0.48 726.3n 0.75 751n 0.75 751.3n 0.48 776n 0.48 776.3n 0.8 801n 0.8 801.3n 0.48
-+ 826n 0.48 826.3n 0.845 851n 0.845 851.3n 0.6)
++ 826n 0.48 826.3n 0.845 851n 0.845 851.3n 0.6) td=200n
 vinn inn_source 0 pwl(
 + 0 0.6 51n 0.6 51.3n 0.48 76n 0.48 76.3n 0.845 101n 0.845 101.3n 0.48
 + 126n 0.48 126.3n 0.8 151n 0.8 151.3n 0.48 176n 0.48 176.3n 0.75 201n 0.75 201.3n 0.72
@@ -34,7 +35,7 @@ vinn inn_source 0 pwl(
 + 526n 0.72 526.3n 0.57 551n 0.57 551.3n 0.72 576n 0.72 576.3n 0.539 601n 0.539 601.3n 0.48
 + 626n 0.48 626.3n 0.536 651n 0.536 651.3n 0.48 676n 0.48 676.3n 0.5 701n 0.5 701.3n 0.72
 + 726n 0.72 726.3n 0.45 751n 0.45 751.3n 0.72 776n 0.72 776.3n 0.4 801n 0.4 801.3n 0.72
-+ 826n 0.72 826.3n 0.355 851n 0.355 851.3n 0.6)
++ 826n 0.72 826.3n 0.355 851n 0.355 851.3n 0.6) td=200n
 rinp inp_source inp 50
 rinn inn_source inn 50
 
@@ -48,7 +49,7 @@ vmark mark 0 pwl(
 + 551n 1 551.3n 0 576n 0 576.3n 1 601n 1 601.3n 0 626n 0 626.3n 1
 + 651n 1 651.3n 0 676n 0 676.3n 1 701n 1 701.3n 0 726n 0 726.3n 1
 + 751n 1 751.3n 0 776n 0 776.3n 1 801n 1 801.3n 0 826n 0 826.3n 1
-+ 851n 1 851.3n 0)
++ 851n 1 851.3n 0) td=200n
 rmark mark 0 1meg
 
 * clock, bias and thresholds
@@ -69,12 +70,12 @@ xd6 ib6 ib6 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 $ same as the stage diode
 
 * the sampling networks float while they hold, so the operating point needs a shunt on
 * every node; 10 Gohm moves a held plate by under 1 uV in a phase
-.option method=gear reltol=1e-4 rshunt=1e10 itl1=1000
+.option method=gear reltol=1e-4 rshunt=1e10 itl1=1000 klu
 
 .control
 set num_threads=1
 save inp inn r1p r1n refp refn hi1 lo1 p1e p2e mark
-tran 100p 875n 0 500p
+tran 100p 1075n 0 500p
 let vin = v(inp) - v(inn)
 let vres = v(r1p) - v(r1n)
 let vref = v(refp) - v(refn)

@@ -93,20 +93,20 @@ The plan was reviewed before design by reviewers who had only the specification,
      - D1 puts the stage outputs within 8 mV of k3. The offset bench still feeds k3, and the flash-position thresholds are not measured yet.
      - offset bench (comparator_offset) at k3 only, for now.
    * - D5
-     - Residue bench: each point follows a +-0.24 V input, not an opposite-extreme residue, and the first point is measured about 4 cycles after the operating point.
+     - Residue bench: each point follows a +-0.24 V input, not an opposite-extreme residue, and the first point is measured about 3 cycles after the operating point.
      - serious
-     - Not repaired yet.
-     - residue bench: 0.443 % at typ, missed, listed on signoff/pending.
+     - The input sequence now starts after 8 cycles at zero, because with the D1 CMFB the first point at ss_cold gave a 158 mV error while the common mode settled. The predecessors, the mirrored order and the diagnosis of the error that follows the decision are not done yet.
+     - residue bench at every corner (residue_error), missed and listed on signoff/pending; README, Results.
    * - D6
      - Noise bench: the sampled term leaves out the charge that the summing-node parasitic carries.
      - serious
      - Not repaired yet.
      - noise bench: 218.8 uV at typ, read without the summing-node term.
    * - D7
-     - CI cost: the loop bench took 15 to 22 CPU minutes a corner in three transients with stiff holds.
+     - CI cost: the loop bench took 15 to 22 CPU minutes a corner in three transients with stiff holds, and CI took 45 minutes before the mismatch row and the CMFB-sign fault came in.
      - serious
-     - The loop deck runs one transient of 10 cycles (zero, then each residue extreme for a cycle), holds of 1 ohm with 1e6 H that the first operating point uses and the transient leaves alone, all four Tian probes in two ac sweeps that keep the operating point (`option noopac`), KLU and trapezoidal integration. The residue and adc decks are unchanged.
-     - README, Run time: the loop bench takes 3.5 to 4.5 minutes a corner.
+     - The loop deck runs one transient of 10 cycles (zero, then each residue extreme for a cycle), holds of 1 ohm with 1e6 H that the first operating point uses and the transient leaves alone, all four Tian probes in two ac sweeps that keep the operating point (`option noopac`), KLU and trapezoidal integration. The whole-converter decks use trapezoidal integration (28 % faster, SNDR within 0.2 dB), the residue deck KLU, the noise deck an rppd check over one decade, and the offset search a 0.5 mV resolution.
+     - README, Run time: minutes per bench and corner, and the wall time of `.ci/run`. The residue and noise benches are still over 5 minutes a corner.
    * - D8
      - Comments that disagree with the circuit, and couvra_load copied by hand from the MDAC's front end.
      - minor

@@ -12,22 +12,26 @@ REFP,REFN ──► LADDER ──► thresholds and common-mode taps      BIAS �
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet). Each names the run that made it: `signoff sim signoff/couvra.toml BENCH --corner CORNER` on the committed sources, except where the text says otherwise. CI reruns every bench at every corner with `signoff run`, and its report (build/signoff/couvra/report.json) is the reference.
+Figures come from the schematic (no block is drawn yet). Unless the text says otherwise, each comes from `signoff run signoff/couvra.toml` in the clean-clone CI run of commit 1b89cf3, whose report (build/signoff/couvra/report.json) is the reference; `signoff sim signoff/couvra.toml BENCH --corner CORNER` reproduces any one of them.
 
 | Row | Limit | Result | Corners | Source |
 |---|---|---|---|---|
-| sndr_typ | 44 dB or more | 47.3 dB (SFDR 56.4 dB, ENOB 7.57) | typ | schematic, adc bench |
-| sndr | 41 dB or more | 47.5 dB (ss_hot), 48.7 dB (ff_cold), **37.9 dB (ss_cold, missed)** | all four | schematic, adc bench |
-| power | 10 mW or less | 8.63 mW | typ | schematic, adc bench |
-| sndr_50msps (stretch) | 43 dB or more | 48.2 dB | typ | schematic, adc50 bench |
-| residue_error | 0.4 % or less | **0.450 % (typ), 0.577 % (ss_hot), 0.585 % (ff_cold), 2.38 % (ss_cold), missed** | all four | schematic, residue bench |
-| input_noise | 350 uV or less | 216 uV (typ), 249 uV (ss_hot), 222 uV (ss_cold), 210 uV (ff_cold), .noise estimate | all four | schematic, noise bench |
-| bias_startup | 2 us or less | 0.92 us (typ), 0.96 us (ss_hot), 0.99 us (ss_cold), 0.90 us (ff_cold) | all four | schematic, startup bench |
-| comparator_offset | within 40 mV, mean and 3 sigma | -15.3 to +20.9 mV (0 C), -19.2 to +24.2 mV (100 C), 30 samples | typ | schematic, offset bench with fixed-seed mismatch |
-| loop_phase_margin, ota_gain, ota_ugf, cm_phase_margin | 60 deg, 60 dB, 250 MHz, 45 deg | **voided at every corner by the loop bench's operating-point check** (stage 1 output common mode 21.6 to 72.7 mV above k3 against 10 mV). The voided AC data give 65 deg, 61.2 dB, 245 MHz and 92 deg at ss_hot | all four | schematic, loop bench in `signoff run` |
+| sndr_typ | 44 dB or more | 47.8 dB (SFDR 57.6 dB, ENOB 7.65) | typ | schematic, adc bench |
+| sndr | 41 dB or more | 47.8 dB (typ), 47.9 dB (ss_hot), 47.5 dB (ss_cold), 48.7 dB (ff_cold) | all four | schematic, adc bench |
+| sndr_mismatch | 44 dB or more, every sample | 47.8 and 49.3 dB, 2 fixed-seed samples | typ | schematic, adc bench with mismatch in every device |
+| power | 10 mW or less | 8.80 mW | typ | schematic, adc bench |
+| sndr_50msps (stretch) | 43 dB or more | 48.3 dB | typ | schematic, adc50 bench |
+| residue_error | 0.4 % or less | RESIDUE_FIGURES | all four | schematic, residue bench |
+| loop_phase_margin | 60 deg or more | 65.9 (typ), 63.2 (ss_hot), 64.9 (ss_cold), 64.7 (ff_cold) | all four | schematic, loop bench, worse of stage 1 and the last stage |
+| ota_gain | 60 dB or more | 64.3 (typ), 61.3 (ss_hot), 64.6 (ss_cold), 65.2 (ff_cold), at zero residue | all four | schematic, loop bench |
+| ota_ugf | 250 MHz or more | 296 (typ), **249.6 (ss_hot, missed)**, 257 (ss_cold), 346 (ff_cold) | all four | schematic, loop bench |
+| cm_phase_margin | 45 deg or more | 77.3 (typ), 72.6 (ss_hot), 69.0 (ss_cold), 82.6 (ff_cold) | all four | schematic, loop bench |
+| input_noise | 350 uV or less | 219 uV (typ), 255 uV (ss_hot), 222 uV (ss_cold), 211 uV (ff_cold), .noise estimate | all four | schematic, noise bench |
+| bias_startup | 2 us or less | 0.92 us (typ), 0.96 us (ss_hot), 0.99 us (ss_cold), 0.89 us (ff_cold) | all four | schematic, startup bench |
+| comparator_offset | within 40 mV, mean and 3 sigma | -19.2 to +24.2 mV over 0 C and 100 C, 30 samples each | typ | schematic, offset bench with fixed-seed mismatch |
 | dnl, missing_codes, model_sndr, sfdr_nyquist, logic and flow rows | | not built yet | | |
 
-The noise figures at typ, ss_hot and ff_cold were taken with a common-mode hold gain of 20 in benches/stage_hold.spi, and the ss_cold one with a 1 Gohm shunt, before both settings took their committed values. Every figure not met, with its reason, is on signoff/pending. The main spectrum is below (doc/adc_spectrum_typ.png, drawn by `python3 -m meas.plot` from the typ run of the adc bench).
+The loop bench also checks its operating point: stage 1 ends amplify 3.9 (typ), 5.0 (ss_hot), 7.9 (ss_cold) and 1.8 mV (ff_cold) above k3, within its 10 mV check. It prints the lowest OTA gain over zero and both residue extremes (ota_gain_swing_db), which is 51.3 dB at ss_hot, 59.6 dB at typ, 61.4 dB at ss_cold and 57.5 dB at ff_cold, under the 60 dB that the plan sets for it. Both planted faults are caught: the CMFB-sign fault gives 0 degrees of common-mode margin at every corner, because the common mode leaves the check, and the start-up fault gives a 5 us run at ss_cold. Every figure not met, with its reason, is on signoff/pending. The main spectrum is below (doc/adc_spectrum_typ.png, drawn by `python3 -m meas.plot` from `signoff sim signoff/couvra.toml adc --corner typ` on the same sources).
 
 ![Output spectrum at typ, 64 samples](doc/adc_spectrum_typ.png)
 
@@ -56,9 +60,9 @@ The noise figures at typ, ss_hot and ff_cold were taken with a common-mode hold 
 
 ## Use
 
-`make adc` builds the RTL and runs one whole-converter conversion at the typical corner. It prints SNDR, SFDR, ENOB and power and writes build/adc_spectrum.png. `make test` is what CI runs: the measurement tests, then `signoff run signoff/couvra.toml` in full.
+`make adc` installs the Python packages of requirements.txt, builds the RTL and runs one whole-converter conversion at the typical corner. It prints SNDR, SFDR, ENOB and power and writes build/adc_spectrum.png. `make test` is what CI runs: the same set-up, the measurement tests, then `signoff run signoff/couvra.toml` in full.
 
-The project needs `signoff`, the project's sign-off command, which judges every row of the specification over the corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on signoff/pending. It also needs ngspice 45 with d_cosim and Icarus Verilog (the `ivlng` bridge), the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with numpy, pytest and matplotlib, and GNU make. `.ci/run` installs the Python packages and checks for the rest.
+The project needs `signoff`, the project's sign-off command, which judges every row of the specification over the corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on signoff/pending. It also needs ngspice 45 with d_cosim and Icarus Verilog (the `ivlng` bridge), the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with pip, and GNU make. Both make targets install numpy, pytest and matplotlib from requirements.txt; `.ci/run` installs make, patch and pip with apt and checks for the rest.
 
 ## Run time
 

@@ -24,7 +24,7 @@ Each entry is a failure met during design, with its cause and the fix.
 
 **Next stage's kick stored by the CMFB.** With the refresh in amplify the common mode still sat 10.9 mV (typ) to 17 mV (ff_cold) above k3, although cmc was within 2 mV of the replica (transient probes of stage 1 and a last-stage copy, 12 cycles). Narrower refresh switches and a larger refresh capacitor reduced it, a longer amplify phase (100 ns clock) left +9 mV, and opening the cmr-side switches on the early sampling phase or delaying the output-side switches changed nothing. The cause was timing. The refresh capacitors opened with the amplify phase, after the next stage's early phase had opened its top-plate switch, whose charge kicks the outputs, so the CMFB stored the kicked level and settled the level before the kick above k3. The cmc side of the refresh capacitors now opens on the early amplify phase (pae, the next stage's early sampling phase). The same probes then gave +3.1 (typ), +3.2 (ss_hot), +1.5 (ff_cold) and +6.6 mV (ss_cold, still settling).
 
-**Slow CMFB start-up in the stage benches.** From a dc point in which cmc floats, the outputs start at the supply, and each cycle the refresh removes only part of the error: 30 mV was left after 10 cycles at typ with 50 fF sense and refresh capacitors. The sense capacitor is now 25 fF and the refresh capacitor 75 fF, which keeps 100 fF on each output in amplify, and the loop and noise decks start from an operating point in which the summing-node and cmc holds set typical levels.
+**Slow CMFB start-up in the stage benches.** From a dc point in which cmc floats, the outputs start at the supply, and each cycle the refresh removes only part of the error: 30 mV was left after 10 cycles at typ with 50 fF sense and refresh capacitors. The sense capacitor is now 25 fF and the refresh capacitor 75 fF, which keeps 100 fF on each output in amplify, and the loop and noise decks start from an operating point in which the summing-node and cmc holds set typical levels. The residue bench has no holds, and its first point, about 3 cycles after the operating point, gave a residue error of 158 mV at ss_cold and 31.5 % of Vref in the CI run of commit 1b89cf3. Its input sequence now starts after 8 cycles at zero, which gave 0.595 % at ss_cold and 0.469 % at ss_hot (`signoff sim ... residue`), with the first point at +1.5 mV. The 11.9 mV error at -0.49 V that the first CMFB left at ss_cold is gone.
 
 **Loop crossing too low, then margin too small.** The first OTA reached only 152 MHz. Doubling gm gave a 41 degree margin, because the booster's own unity gain (about 200 MHz) and its follower pole sat near the crossing. Three times the booster current and a shorter booster pair gave 67 degrees and 292 MHz at typ.
 
@@ -77,4 +77,4 @@ Each entry is a failure met during design, with its cause and the fix.
 
 ## Run time
 
-The 10-cycle probe of the whole converter at ss_cold took 3.3 CPU minutes, including an operating point of about 1 minute. The full adc runs took 20.6 to 21.2 CPU minutes at each corner (README, Run time). The first loop bench took about 15 to 22 CPU minutes per corner, in three transients with stiff holds and ten ac sweeps. It now runs one transient of 10 cycles, all four Tian probes in two ac sweeps with the operating point kept between them (`option noopac`), KLU and trapezoidal integration (the same figures as gear in 20 % less time). The residue bench takes about 9 CPU minutes and the noise bench about 5.
+The 10-cycle probe of the whole converter at ss_cold took 3.3 CPU minutes, including an operating point of about 1 minute. The full adc runs took 20.6 to 21.2 CPU minutes at each corner (README, Run time). The first loop bench took about 15 to 22 CPU minutes per corner, in three transients with stiff holds and ten ac sweeps. It now runs one transient of 10 cycles, all four Tian probes in two ac sweeps with the operating point kept between them (`option noopac`), KLU and trapezoidal integration (the same figures as gear in 20 % less time). The residue bench takes about 10 minutes a corner and the noise bench about 5, over the 5-minute aim. The whole-converter decks now use trapezoidal integration, which took 16 instead of 22.5 minutes at typ and ss_cold with SNDR within 0.2 dB of gear (47.97 against 47.83 dB at typ, 47.32 against 47.49 dB at ss_cold). The noise deck checks the rppd noise over one decade instead of eight, and the offset search stops at 0.5 mV instead of 0.1 mV.

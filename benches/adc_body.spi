@@ -1,9 +1,12 @@
 * capacitor-only nodes (summing nodes in amplify) get a 1 Gohm path so the operating point exists
 .option rshunt=1e9
 
-* KLU halves the run time; the RTL's bridges would otherwise cut trtol to 1
-* trapezoidal integration took 28 % less time than gear, with SNDR within 0.2 dB at typ and ss_cold
-.option klu xtrtol=7 method=trap
+* KLU halves the run time; the RTL's bridges would otherwise cut trtol to 1, and xtrtol=20
+* takes 43 % fewer CPU seconds than 7 on a 12-cycle probe at typ (126 against 220 s, gear)
+* with the same SNDR at typ (47.83 dB both ways)
+* abstol=1e-10: at 1e-12 some runs stopped with "timestep too small" as p1e fell (trapezoidal
+* and gear alike); 100 pA of current tolerance moves a 400 fF plate by 6 uV in a phase
+.option klu xtrtol=20 method=gear abstol=1e-10
 
 * record: fclk, samples, cycles and settle come from the including deck
 .param period={1/fclk}

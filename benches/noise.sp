@@ -22,8 +22,10 @@ ccheck rcheck 0 1p
 
 * the sampling networks float while they hold, so the operating point needs a shunt on
 * every node, 1 Gohm, which leaves the loops alone from 1 kHz up and lets the operating point
-* converge at ss_cold
-.option method=gear reltol=1e-4 rshunt=1e9 itl1=1000
+* converge at ss_cold; the transient only sets the held levels, so trapezoidal integration
+* at the default reltol serves it: 2.9 instead of 5.2 CPU minutes at typ, input_uv 218.812
+* against 218.807 with gear at reltol 1e-4 (raw ngspice on the deck that signoff wrote)
+.option method=trap reltol=1e-3 rshunt=1e9 itl1=1000
 
 .control
 set num_threads=1

@@ -105,8 +105,8 @@ The plan was reviewed before design by reviewers who had only the specification,
    * - D7
      - CI cost: the loop bench took 15 to 22 CPU minutes a corner in three transients with stiff holds, and CI took 45 minutes before the mismatch row and the CMFB-sign fault came in.
      - serious
-     - The loop deck runs one transient of 10 cycles (zero, then each residue extreme for a cycle), holds of 1 ohm with 1e6 H that the first operating point uses and the transient leaves alone, all four Tian probes in two ac sweeps that keep the operating point (`option noopac`), KLU and trapezoidal integration. The whole-converter decks use trapezoidal integration (28 % faster, SNDR within 0.2 dB), the residue deck KLU, the noise deck an rppd check over one decade, and the offset search a 0.5 mV resolution.
-     - README, Run time: minutes per bench and corner, and the wall time of `.ci/run`. The residue and noise benches are still over 5 minutes a corner.
+     - The loop deck runs one transient of 10 cycles (zero, then each residue extreme for a cycle), holds of 1 ohm with 1e6 H that the first operating point uses and the transient leaves alone, all four Tian probes in two ac sweeps that keep the operating point (`option noopac`), KLU and trapezoidal integration. The whole-converter decks run gear with xtrtol=20 and abstol=1e-10 (43 % fewer CPU seconds than xtrtol=7 on a 12-cycle probe, the same SNDR at typ; trapezoidal integration was faster than xtrtol=7 too, but stopped some runs with a time step too small). The residue deck runs KLU and trapezoidal integration (6.2 instead of 10 CPU minutes at typ, and nearer its converged figure than gear), the noise deck trapezoidal integration at the default reltol for the transient that sets its held levels and an rppd check over one decade, and the offset search a 0.5 mV resolution.
+     - README, Run time: minutes per bench and corner, and the wall time of `.ci/run`, CI_WALL. The residue bench is still over 5 minutes a corner.
    * - D8
      - Comments that disagree with the circuit, and couvra_load copied by hand from the MDAC's front end.
      - minor

@@ -12,6 +12,8 @@ Each entry is a failure met during design, with its cause and the fix.
 
 **Run time.** The 10-cycle probe at ss_cold first took 40 CPU s per cycle. The RTL's XSPICE bridges had cut trtol to 1, and the default sparse solver was slow on 1,300 PSP devices. `.option xtrtol=7 klu` halved the time steps and the cost of each.
 
+**Timestep too small in the whole-converter runs.** The clean-clone CI run of commit a2463f8 ended SIGNOFF FAIL: the adc bench's mismatch sample 1 stopped at 1.563 us with "timestep too small, cause unrecorded", so sndr_mismatch had no value. The same deck with `xmu=0.49` stopped at typ (0.888 us) and in sample 2 (0.538 us), and gear with xtrtol=20 stopped at ff_cold (0.263 us) and in sample 2 (1.188 us), while gear with xtrtol=7 had passed all of them in the CI run of commit 1b89cf3. Every stop fell 0.3 to 0.6 ns after the clock's falling edge. A rerun of the ff_cold case to 270 ns, saving every node, showed the last accepted step of 28 ps ending as p1e fell from 1.34 to 0.19 V in 60 ps, with the odd stages' and the flash's comparators resetting; the step was then cut eleven times without Newton converging, and ngspice named no node, as it does when a device's own convergence test fails. Newton iterations of 50 instead of 10 a point changed nothing, while a current tolerance (abstol) of 100 pA instead of 1 pA let the same case pass. The whole-converter decks now run gear with xtrtol=20 and abstol=1e-10; 100 pA for one phase moves a 400 fF plate by 6 uV.
+
 ## MDAC and OTA
 
 **OTA gain of 40 dB at ss_hot.** The NMOS cascodes of this kit give gm·ro of only 10 to 15 at 0.2 V, and the short input pair loads the folding nodes. The NMOS cascodes now have gain boosters (PMOS level-shift followers into NMOS pairs), which lifts the common-mode gain to 61 to 66 dB over the corners.
@@ -73,8 +75,10 @@ Each entry is a failure met during design, with its cause and the fix.
 
 **Mismatch (review case S1).** The residue bench and the adc bench were each run once at typ with the kit's mismatch libraries for MOS, resistors and capacitors and `.option seed=7`, as copies of the run decks that `signoff sim` wrote (raw ngspice, outside CI). The residue error rose from 0.450 % to 0.800 %: every point moved by about +1.5 mV, the offset of the stage, and the errors proportional to D stayed. The whole converter with mismatch gave 49.5 dB SNDR, 57.9 dB SFDR and 8.79 mW (bias_ratio 0.996), against 47.3 dB without mismatch, so this draw shows no sign of outputs driven to the rails while stages sample.
 
-**Residue corners.** The residue bench at each corner gave 0.450 % (typ), 0.577 % (ss_hot), 0.585 % (ff_cold) and 2.38 % (ss_cold). At ss_cold the input at -0.49 V gave an 11.9 mV error, because stage 1 runs out of output headroom at negative full scale. The same corner gives the 37.9 dB SNDR of the adc bench, with output errors of up to 6 LSB for inputs near negative full scale.
+**Residue corners, first CMFB.** With the first CMFB (refresh while sampling, ib-diode reference), the residue bench at each corner gave 0.450 % (typ), 0.577 % (ss_hot), 0.585 % (ff_cold) and 2.38 % (ss_cold). At ss_cold the input at -0.49 V gave an 11.9 mV error, because stage 1 runs out of output headroom at negative full scale. The same corner gives the 37.9 dB SNDR of the adc bench, with output errors of up to 6 LSB for inputs near negative full scale.
 
 ## Run time
 
-The 10-cycle probe of the whole converter at ss_cold took 3.3 CPU minutes, including an operating point of about 1 minute. The full adc runs took 20.6 to 21.2 CPU minutes at each corner (README, Run time). The first loop bench took about 15 to 22 CPU minutes per corner, in three transients with stiff holds and ten ac sweeps. It now runs one transient of 10 cycles, all four Tian probes in two ac sweeps with the operating point kept between them (`option noopac`), KLU and trapezoidal integration (the same figures as gear in 20 % less time). The residue bench takes about 10 minutes a corner and the noise bench about 5, over the 5-minute aim. The whole-converter decks now use trapezoidal integration, which took 16 instead of 22.5 minutes at typ and ss_cold with SNDR within 0.2 dB of gear (47.97 against 47.83 dB at typ, 47.32 against 47.49 dB at ss_cold). The noise deck checks the rppd noise over one decade instead of eight, and the offset search stops at 0.5 mV instead of 0.1 mV.
+The 10-cycle probe of the whole converter at ss_cold took 3.3 CPU minutes, including an operating point of about 1 minute. The full adc runs took 20.6 to 21.2 CPU minutes at each corner (README, Run time). The first loop bench took about 15 to 22 CPU minutes per corner, in three transients with stiff holds and ten ac sweeps. It now runs one transient of 10 cycles, all four Tian probes in two ac sweeps with the operating point kept between them (`option noopac`), KLU and trapezoidal integration (the same figures as gear in 20 % less time). Trapezoidal integration made the whole-converter runs 28 % shorter (16 instead of 22.5 minutes at typ and ss_cold, SNDR within 0.2 dB of gear), but it stopped some of them (see Whole converter, timestep too small). They now run gear with xtrtol=20, which on a 12-cycle probe at typ took 126 CPU s against 220 s with xtrtol=7 and 170 s with trapezoidal integration, and gave the same SNDR at typ as xtrtol=7 (47.83 dB, `signoff sim ... adc`). The noise deck checks the rppd noise over one decade instead of eight, and the offset search stops at 0.5 mV instead of 0.1 mV.
+
+**Residue and noise benches shortened.** The residue bench at typ took 10 CPU minutes with gear at reltol 1e-4. Trapezoidal integration took 6.2 minutes and gave point errors within 0.04 mV of its own run at reltol 3e-5 (0.507 % and 0.502 %), while gear read up to 0.3 mV lower at 1e-4 (0.447 %) and 0.1 mV lower at 2e-5 (0.484 %): gear damps the residue's ringing after each step (review case D9). The bench now runs trapezoidal integration at 1e-4, so its figure rose with the accuracy, not with the circuit. The noise deck's transient only sets the held levels, and trapezoidal integration at the default reltol took 2.9 instead of 5.2 CPU minutes at typ with input_uv 218.812 against 218.807 uV, and the same figures to 0.02 uV at every corner (`signoff sim ... noise`). The residue bench is still over the 5-minute aim.

@@ -76,12 +76,12 @@ The plan was reviewed before design by reviewers who had only the specification,
      - CMFB. The refresh capacitors sat across the outputs only while the stage sampled, and were charged against the ib diode, which carries the wrong current ratio at the wrong drain voltage. The common mode was held while sampling, not where the next stage samples, and stage 1 ended amplify 22 to 73 mV above k3.
      - serious
      - Refresh capacitors (75 fF) across the outputs in amplify beside 25 fF sense capacitors, recharged to k3 less the gate voltage of a 1/16 replica of one half of the OTA whose sink drain is held at xref like the folding nodes. Their cmc side opens on the early amplify phase: opened with the amplify phase, they stored the kick of the next stage's top-plate switch and left the common mode 10 to 17 mV high (doc/design_notes.md).
-     - loop bench at every corner (`signoff sim ... loop`): stage 1 ends amplify 3.9 (typ), 5.0 (ss_hot), 7.9 (ss_cold) and 1.8 mV (ff_cold) above k3, within the 10 mV check, so the loop figures are taken. The CMFB-sign fault is a [[fault]] again and fails cm_phase_margin.
+     - loop bench at every corner (`signoff sim ... loop`, and the same figures in the clean-clone CI run of commit b466073): stage 1 ends amplify 3.9 (typ), 5.0 (ss_hot), 7.9 (ss_cold) and 1.8 mV (ff_cold) above k3, within the 10 mV check, so the loop figures are taken. The CMFB-sign fault is a [[fault]] again and is caught by cm_phase_margin in that CI run, with 0 degrees at every corner.
    * - D2
      - Output stack at +-0.25 V per side and 1.08 V: the output branch runs near an inversion coefficient of 1.5 at 100 C, and the gain at the residue extremes falls to about 50 dB.
      - serious
      - Not repaired yet (wider output devices, re-centred cascode bias).
-     - the loop bench prints ota_gain_swing_db, the lowest gain over zero and both extremes: 51.3 dB at ss_hot, 59.6 dB at typ, 57.5 dB at ff_cold, 61.4 dB at ss_cold. Listed on signoff/pending as ota_gain_swing.
+     - the loop bench prints ota_gain_swing_db, the lowest gain over zero and both extremes: 51.2 dB at ss_hot, 59.6 dB at typ, 57.5 dB at ff_cold, 61.4 dB at ss_cold. Listed on signoff/pending as ota_gain_swing.
    * - D3
      - Feedback factor 0.31 against 0.45: the input pair puts about 120 fF on each summing node and the OTA reaches about 250 MHz at ss_hot.
      - serious
@@ -96,7 +96,7 @@ The plan was reviewed before design by reviewers who had only the specification,
      - Residue bench: each point follows a +-0.24 V input, not an opposite-extreme residue, and the first point is measured about 3 cycles after the operating point.
      - serious
      - The input sequence now starts after 8 cycles at zero, because with the D1 CMFB the first point at ss_cold gave a 158 mV error while the common mode settled. The predecessors, the mirrored order and the diagnosis of the error that follows the decision are not done yet.
-     - residue bench at every corner (residue_error), missed and listed on signoff/pending; README, Results.
+     - residue bench at every corner (residue_error): 0.507 % (typ), 0.452 % (ss_hot), 0.598 % (ss_cold) and 0.630 % (ff_cold) in the clean-clone CI run of commit b466073, missed and listed on signoff/pending; README, Results.
    * - D6
      - Noise bench: the sampled term leaves out the charge that the summing-node parasitic carries.
      - serious
@@ -106,7 +106,7 @@ The plan was reviewed before design by reviewers who had only the specification,
      - CI cost: the loop bench took 15 to 22 CPU minutes a corner in three transients with stiff holds, and CI took 45 minutes before the mismatch row and the CMFB-sign fault came in.
      - serious
      - The loop deck runs one transient of 10 cycles (zero, then each residue extreme for a cycle), holds of 1 ohm with 1e6 H that the first operating point uses and the transient leaves alone, all four Tian probes in two ac sweeps that keep the operating point (`option noopac`), KLU and trapezoidal integration. The whole-converter decks run gear with xtrtol=20 and abstol=1e-10 (43 % fewer CPU seconds than xtrtol=7 on a 12-cycle probe, the same SNDR at typ; trapezoidal integration was faster than xtrtol=7 too, but stopped some runs with a time step too small). The residue deck runs KLU and trapezoidal integration (6.2 instead of 10 CPU minutes at typ, and nearer its converged figure than gear), the noise deck trapezoidal integration at the default reltol for the transient that sets its held levels and an rppd check over one decade, and the offset search a 0.5 mV resolution.
-     - README, Run time: minutes per bench and corner, and the wall time of `.ci/run`, CI_WALL. The residue bench is still over 5 minutes a corner.
+     - README, Run time: minutes per bench and corner, and the wall time of `.ci/run`: 36.0 minutes in the clean-clone CI run of commit b466073. The residue bench is still over 5 minutes a corner (7.3 to 8.2).
    * - D8
      - Comments that disagree with the circuit, and couvra_load copied by hand from the MDAC's front end.
      - minor

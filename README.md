@@ -12,26 +12,26 @@ REFP,REFN ──► LADDER ──► thresholds and common-mode taps      BIAS �
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet). Unless the text says otherwise, each comes from `signoff run signoff/couvra.toml` in the clean-clone CI run of commit 1b89cf3, whose report (build/signoff/couvra/report.json) is the reference; `signoff sim signoff/couvra.toml BENCH --corner CORNER` reproduces any one of them.
+Figures come from the schematic (no block is drawn yet). Each comes from `signoff run signoff/couvra.toml` in the clean-clone CI run of commit b466073 (`.ci/run`), whose report (build/signoff/couvra/report.json) is the reference; `signoff sim signoff/couvra.toml BENCH --corner CORNER` reproduces any one of them.
 
 | Row | Limit | Result | Corners | Source |
 |---|---|---|---|---|
 | sndr_typ | 44 dB or more | 47.8 dB (SFDR 57.6 dB, ENOB 7.65) | typ | schematic, adc bench |
-| sndr | 41 dB or more | 47.8 dB (typ), 47.9 dB (ss_hot), 47.5 dB (ss_cold), 48.7 dB (ff_cold) | all four | schematic, adc bench |
-| sndr_mismatch | 44 dB or more, every sample | 47.8 and 49.3 dB, 2 fixed-seed samples | typ | schematic, adc bench with mismatch in every device |
-| power | 10 mW or less | 8.80 mW | typ | schematic, adc bench |
-| sndr_50msps (stretch) | 43 dB or more | 48.3 dB | typ | schematic, adc50 bench |
-| residue_error | 0.4 % or less | RESIDUE_FIGURES | all four | schematic, residue bench |
+| sndr | 41 dB or more | 47.8 dB (typ), 48.2 dB (ss_hot), 47.5 dB (ss_cold), 48.7 dB (ff_cold) | all four | schematic, adc bench |
+| sndr_mismatch | 44 dB or more, every sample | 49.3 and 47.6 dB, 2 fixed-seed samples | typ | schematic, adc bench with mismatch in every device |
+| power | 10 mW or less | 8.81 mW | typ | schematic, adc bench |
+| sndr_50msps (stretch) | 43 dB or more | 48.2 dB | typ | schematic, adc50 bench |
+| residue_error | 0.4 % or less | **0.507 % (typ), 0.452 % (ss_hot), 0.598 % (ss_cold), 0.630 % (ff_cold), missed** | all four | schematic, residue bench |
 | loop_phase_margin | 60 deg or more | 65.9 (typ), 63.2 (ss_hot), 64.9 (ss_cold), 64.7 (ff_cold) | all four | schematic, loop bench, worse of stage 1 and the last stage |
 | ota_gain | 60 dB or more | 64.3 (typ), 61.3 (ss_hot), 64.6 (ss_cold), 65.2 (ff_cold), at zero residue | all four | schematic, loop bench |
 | ota_ugf | 250 MHz or more | 296 (typ), **249.6 (ss_hot, missed)**, 257 (ss_cold), 346 (ff_cold) | all four | schematic, loop bench |
 | cm_phase_margin | 45 deg or more | 77.3 (typ), 72.6 (ss_hot), 69.0 (ss_cold), 82.6 (ff_cold) | all four | schematic, loop bench |
 | input_noise | 350 uV or less | 219 uV (typ), 255 uV (ss_hot), 222 uV (ss_cold), 211 uV (ff_cold), .noise estimate | all four | schematic, noise bench |
 | bias_startup | 2 us or less | 0.92 us (typ), 0.96 us (ss_hot), 0.99 us (ss_cold), 0.89 us (ff_cold) | all four | schematic, startup bench |
-| comparator_offset | within 40 mV, mean and 3 sigma | -19.2 to +24.2 mV over 0 C and 100 C, 30 samples each | typ | schematic, offset bench with fixed-seed mismatch |
+| comparator_offset | within 40 mV, mean and 3 sigma | -15.3 to +20.9 mV (0 C) and -19.1 to +24.2 mV (100 C), mean and 3 sigma of 30 samples each | typ | schematic, offset bench with fixed-seed mismatch |
 | dnl, missing_codes, model_sndr, sfdr_nyquist, logic and flow rows | | not built yet | | |
 
-The loop bench also checks its operating point: stage 1 ends amplify 3.9 (typ), 5.0 (ss_hot), 7.9 (ss_cold) and 1.8 mV (ff_cold) above k3, within its 10 mV check. It prints the lowest OTA gain over zero and both residue extremes (ota_gain_swing_db), which is 51.3 dB at ss_hot, 59.6 dB at typ, 61.4 dB at ss_cold and 57.5 dB at ff_cold, under the 60 dB that the plan sets for it. Both planted faults are caught: the CMFB-sign fault gives 0 degrees of common-mode margin at every corner, because the common mode leaves the check, and the start-up fault gives a 5 us run at ss_cold. Every figure not met, with its reason, is on signoff/pending. The main spectrum is below (doc/adc_spectrum_typ.png, drawn by `python3 -m meas.plot` from `signoff sim signoff/couvra.toml adc --corner typ` on the same sources).
+The loop bench also checks its operating point: stage 1 ends amplify 3.9 (typ), 5.0 (ss_hot), 7.9 (ss_cold) and 1.8 mV (ff_cold) above k3, within its 10 mV check. It prints the lowest OTA gain over zero and both residue extremes (ota_gain_swing_db), which is 51.2 dB at ss_hot, 59.6 dB at typ, 61.4 dB at ss_cold and 57.5 dB at ff_cold, under the 60 dB that the plan sets for it. Both planted faults are caught in the same run: the CMFB-sign fault gives 0 degrees of common-mode margin at every corner, because the common mode leaves the loop bench's check, and the start-up fault gives a 5 us run at ss_cold (1.33 to 1.77 us at the other corners, where leakage still starts the core). Every figure not met, with its reason, is on signoff/pending. The main spectrum is below (doc/adc_spectrum_typ.png, drawn by `python3 -m meas.plot` from the typical adc run of the same CI run).
 
 ![Output spectrum at typ, 64 samples](doc/adc_spectrum_typ.png)
 
@@ -66,6 +66,18 @@ The project needs `signoff`, the project's sign-off command, which judges every 
 
 ## Run time
 
-A whole-converter run is 64 samples of a -1 dBFS, 4.375 MHz sine after 10 settling cycles, about 1,340 PSP devices with the correction RTL under d_cosim. The 10-cycle probe at ss_cold took 3.3 CPU minutes including the operating point, which set the adc bench's limit at 60 minutes. The full runs took these CPU minutes, one core each: typ 21.0, ss_hot 20.6, ss_cold 21.2, ff_cold 20.7, and the 50 MS/s run 20.6.
+A whole-converter run is 64 samples of a -1 dBFS, 4.375 MHz sine after 10 settling cycles, about 1,340 PSP devices with the correction RTL under d_cosim. The 10-cycle probe at ss_cold took 3.3 CPU minutes including the operating point, which set the adc bench's limit at 60 minutes.
 
-One `.ci/run` on a clean clone of this tree, on an 8-core machine, took 76 minutes, of which `signoff run` spent 51 minutes on the benches. It also spent 25 minutes on the copies of the CMFB-sign fault, which were stopped by hand once signoff had reported that the fault could catch nothing. That fault is no longer listed (see signoff/pending), so CI should take about 55 minutes.
+Minutes of each run in the clean-clone CI run of commit b466073, from the run's deck to its last log line, one ngspice thread per run with all 8 cores busy (so about the CPU minutes of each):
+
+| Bench | typ | ss_hot | ss_cold | ff_cold | Other points |
+|---|---|---|---|---|---|
+| adc | 15.6 | 16.1 | 17.6 | 15.9 | mismatch samples at typ: 16.3 and 16.2 |
+| adc50 | 12.6 | | | | typ only, run alone at the end |
+| residue | 8.0 | 7.6 | 8.2 | 7.3 | over the 5-minute aim (signoff/pending) |
+| loop | 2.7 | 2.6 | 3.1 | 2.5 | the CMFB-sign fault reruns it: 1.8 to 2.4 |
+| noise | 3.0 | 3.1 | 1.8 | 2.5 | |
+| startup | 0.02 | 0.02 | 0.02 | 0.02 | |
+| offset | | | | | 60 runs at typ (30 at 0 C, 30 at 100 C): 0.29 each on average, 17.2 in all |
+
+That `.ci/run` took 36.0 minutes on the 8-core machine, within the 45 minutes allowed but over the 30 aimed at: `signoff run` spent 33.4 minutes on the benches and 2.4 minutes on the two faults. The long pole is the order of the rows: the stretch row sndr_50msps comes last in the locked limits, so the adc50 run starts only once every other run has started (at 20.8 minutes) and ends alone.

@@ -71,9 +71,9 @@ xd6 ib6 ib6 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 $ same as the stage diode
 * the sampling networks float while they hold, so the operating point needs a shunt on
 * every node; 10 Gohm moves a held plate by under 1 uV in a phase
 * trapezoidal integration: at typ its point errors at reltol 1e-4 and 3e-5 agree within
-* 0.04 mV, while gear damps the residue's ringing and reads up to 0.3 mV lower at 1e-4
-* (0.447 %) and 0.1 mV lower at 2e-5 (0.484 %, against 0.507 % and 0.502 % with trap);
-* it also takes 6.2 instead of 10 CPU minutes
+* 0.04 mV, while gear damps the residue's ringing, and its point errors differ from those by
+* up to 0.3 mV at 1e-4 and 0.14 mV at 2e-5, with a smaller worst error (0.447 % and 0.484 %
+* against 0.507 % and 0.502 %); it also takes 6.2 instead of 10 CPU minutes
 .option method=trap reltol=1e-4 rshunt=1e10 itl1=1000 klu
 
 .control

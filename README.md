@@ -31,7 +31,7 @@ Figures come from the schematic (no block is drawn yet). Each comes from `signof
 | comparator_offset | within 40 mV, mean and 3 sigma | -15.3 to +20.9 mV (0 C) and -19.1 to +24.2 mV (100 C), mean and 3 sigma of 30 samples each | typ | schematic, offset bench with fixed-seed mismatch |
 | dnl, missing_codes, model_sndr, sfdr_nyquist, logic and flow rows | | not built yet | | |
 
-The loop bench also checks its operating point: stage 1 ends amplify 3.9 (typ), 5.0 (ss_hot), 7.9 (ss_cold) and 1.8 mV (ff_cold) above k3, within its 10 mV check. It prints the lowest OTA gain over zero and both residue extremes (ota_gain_swing_db), which is 51.2 dB at ss_hot, 59.6 dB at typ, 61.4 dB at ss_cold and 57.5 dB at ff_cold, under the 60 dB that the plan sets for it. Both planted faults are caught in the same run: the CMFB-sign fault gives 0 degrees of common-mode margin at every corner, because the common mode leaves the loop bench's check, and the start-up fault gives a 5 us run at ss_cold (1.33 to 1.77 us at the other corners, where leakage still starts the core). Every figure not met, with its reason, is on signoff/pending. The main spectrum is below (doc/adc_spectrum_typ.png, drawn by `python3 -m meas.plot` from the typical adc run of the same CI run).
+The loop bench also checks its operating point: stage 1 ends amplify 3.9 (typ), 5.0 (ss_hot), 7.9 (ss_cold) and 1.8 mV (ff_cold) above k3, within its 10 mV check. It prints the lowest OTA gain over zero and both residue extremes (ota_gain_swing_db), which is under the 60 dB that the plan sets for it at ss_hot (51.2 dB), ff_cold (57.5 dB) and typ (59.6 dB), and 61.4 dB at ss_cold. Both planted faults are caught in the same run: the CMFB-sign fault gives 0 degrees of common-mode margin at every corner, because the common mode leaves the loop bench's check, and the start-up fault gives a 5 us run at ss_cold (1.33 to 1.77 us at the other corners, where leakage still starts the core). Every figure not met, with its reason, is on signoff/pending. The main spectrum is below (doc/adc_spectrum_typ.png, drawn by `python3 -m meas.plot` from the typical adc run of the same CI run).
 
 ![Output spectrum at typ, 64 samples](doc/adc_spectrum_typ.png)
 

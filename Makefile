@@ -1,17 +1,28 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/couvra.toml
-PYTHON ?= python3
+BASE_PYTHON ?= python3
+
+# the python packages go into a venv of the project's own, because debian's python refuses
+# pip installs outside one (pep 668); the venv comes first on the path, so that the benches'
+# post scripts run in it too, and it sees the system's packages
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all deps rtl adc adc50 test pytest signoff clean
 
 all: rtl
 
 # python packages that meas/ and tests/ import
-deps: build/deps.stamp
+deps: $(VENV)/installed
 
-build/deps.stamp: requirements.txt
-	mkdir -p build
+# a python without ensurepip makes the venv without pip and lends it the system's pip
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV) || { rm -rf $(VENV) && $(BASE_PYTHON) -m venv --system-site-packages --without-pip $(VENV); }
+	$(PYTHON) -m pip --version > /dev/null || { echo "$(BASE_PYTHON) has neither ensurepip nor pip: install python3-venv"; exit 1; }
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -c "import importlib; [importlib.import_module(name) for line in open('requirements.txt') for name in line.split('#')[0].split()[:1]]"
 	touch $@
 
 rtl: build/rtl/couvra_correction.vvp
@@ -24,16 +35,48 @@ adc: deps rtl
 	$(SIGNOFF) sim $(CONFIG) adc --corner typ
 	$(PYTHON) -m meas.plot build/signoff/couvra.sim.adc/spec/adc/typ build/adc_spectrum.png
 
-adc50: rtl
+adc50: deps rtl
 	$(SIGNOFF) sim $(CONFIG) adc50 --corner typ
+
+# the drawn first-stage mdac and its picture, from the klayout.db scripts in layout/
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+.PHONY: layout layout-png
+
+layout: build/gds/couvra_mdac.gds
+
+build/gds/couvra_mdac.gds: layout/couvra_mdac.py spice/couvra_mdac.sp spice/couvra_ota.sp
+	$(LAYOUT_PYTHON) layout/couvra_mdac.py $@
+
+layout-png: build/gds/couvra_mdac.gds
+	$(LAYOUT_PYTHON) layout/plot_layout.py $< doc/couvra_mdac_layout.png
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps rtl
-	$(SIGNOFF) run $(CONFIG)
+# both configurations at once, each with its own log: the converter's run ends on one long
+# whole-converter bench, which leaves most cores free for the drawn mdac's checks
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: deps rtl layout
+	mkdir -p build
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).log; cat $$log; \
+	  tail -n 1 $$log | grep -qE '^SIGNOFF (PASS|OPEN)' || { echo "$$config did not end SIGNOFF PASS or SIGNOFF OPEN"; status=1; }; \
+	done; \
+	exit $$status
 
 test: pytest signoff
+
+# short benches at the crossing corners, outside CI; writes doc/crossings.md
+.PHONY: crossings
+crossings: deps
+	$(PYTHON) -m tools.crossings
 
 clean:
 	rm -rf build

@@ -74,7 +74,7 @@ alter lon6 = 1e12
 option noopac
 
 set broken = 0
-set swing = 200
+set lowest = 200
 foreach k 0 1 2
   * the residue extremes mean nothing once the zero level has failed its checks
   if $broken > 0
@@ -159,6 +159,11 @@ foreach k 0 1 2
       wrdata loop_ota_first.txt ota
       let ota = (v(o6p) - v(o6n)) / (v(xmdac6.sumn) - v(xmdac6.sump))
       wrdata loop_ota_last.txt ota
+      * feedback factor, summing-node over fed-back differential voltage
+      let beta = (v(xmdac1.sump) - v(xmdac1.sumn)) / (v(f1p) - v(f1n))
+      wrdata loop_beta_first.txt beta
+      let beta = (v(xmdac6.sump) - v(xmdac6.sumn)) / (v(f6p) - v(f6n))
+      wrdata loop_beta_last.txt beta
       set voltage = $curplot
       alter @vdp1[acmag] = 0
       alter @vdn1[acmag] = 0
@@ -211,18 +216,17 @@ foreach k 0 1 2
   let gain1 = db((v(o1p) - v(o1n)) / (v(xmdac1.sumn) - v(xmdac1.sump)))
   let gain6 = db((v(o6p) - v(o6n)) / (v(xmdac6.sumn) - v(xmdac6.sump)))
   echo "level $k: gain $&gain1 dB (stage 1), $&gain6 dB (last stage)"
-  if gain1 < $swing
-    set swing = "$&gain1"
+  if gain1 < $lowest
+    set lowest = "$&gain1"
   end
-  if gain6 < $swing
-    set swing = "$&gain6"
+  if gain6 < $lowest
+    set lowest = "$&gain6"
   end
   alter @vdp1[acmag] = 0
   alter @vdn1[acmag] = 0
   alter @vdp6[acmag] = 0
   alter @vdn6[acmag] = 0
 end
-echo "ota_gain_swing_db = $swing"
 
 * a failed check sets the figures to 0, so the rows fail with the reason above
 if $broken > 0
@@ -231,6 +235,8 @@ if $broken > 0
   echo "cm_pm_deg = 0"
   echo "ota_gain_db = 0"
   echo "ota_ugf_mhz = 0"
+else
+  echo "ota_gain_db = $lowest"
 end
 .endc
 .end

@@ -14,42 +14,49 @@ vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
 rclk clk_source clk 50
 
 * input through 50 ohm per side
-* each measured sample follows one that leaves the opposite extreme residue; the sequence
-* starts after 8 cycles at zero, by which the cmfb has settled from its start at the supply
+* The outputs start at the supply, because cmc floats in the operating point. Five cycles
+* at zero and the sequence's first sample let the cmfb bring them to k3 (at typ 1.4 mV above
+* it when the first measured amplify ends), so samples are measured from the seventh cycle.
+* Each of the 16 inputs comes once after a +-0.5 V input, whose residue is the opposite
+* extreme, and once after an input with the same decision. The second half repeats the
+* first with every input negated.
 vinp inp_source 0 pwl(
-+ 0 0.6 51n 0.6 51.3n 0.72 76n 0.72 76.3n 0.355 101n 0.355 101.3n 0.72
-+ 126n 0.72 126.3n 0.4 151n 0.4 151.3n 0.72 176n 0.72 176.3n 0.45 201n 0.45 201.3n 0.48
-+ 226n 0.48 226.3n 0.5 251n 0.5 251.3n 0.48 276n 0.48 276.3n 0.536 301n 0.536 301.3n 0.72
-+ 326n 0.72 326.3n 0.539 351n 0.539 351.3n 0.72 376n 0.72 376.3n 0.57 401n 0.57 401.3n 0.72
-+ 426n 0.72 426.3n 0.59 451n 0.59 451.3n 0.48 476n 0.48 476.3n 0.61 501n 0.61 501.3n 0.48
-+ 526n 0.48 526.3n 0.63 551n 0.63 551.3n 0.48 576n 0.48 576.3n 0.661 601n 0.661 601.3n 0.72
-+ 626n 0.72 626.3n 0.664 651n 0.664 651.3n 0.72 676n 0.72 676.3n 0.7 701n 0.7 701.3n 0.48
-+ 726n 0.48 726.3n 0.75 751n 0.75 751.3n 0.48 776n 0.48 776.3n 0.8 801n 0.8 801.3n 0.48
-+ 826n 0.48 826.3n 0.845 851n 0.845 851.3n 0.6) td=200n
++ 0 0.6 0.3n 0.35 25n 0.35 25.3n 0.85 50n 0.85 50.3n 0.7
++ 75n 0.7 75.3n 0.6775 100n 0.6775 100.3n 0.8 125n 0.8 125.3n 0.85
++ 150n 0.85 150.3n 0.6775 175n 0.6775 175.3n 0.7 200n 0.7 200.3n 0.75
++ 225n 0.75 225.3n 0.35 250n 0.35 250.3n 0.8 275n 0.8 275.3n 0.35
++ 300n 0.35 300.3n 0.75 325n 0.75 325.3n 0.35 350n 0.35 350.3n 0.6575
++ 375n 0.6575 375.3n 0.63 400n 0.63 400.3n 0.61 425n 0.61 425.3n 0.35
++ 450n 0.35 450.3n 0.63 475n 0.63 475.3n 0.35 500n 0.35 500.3n 0.61
++ 525n 0.61 525.3n 0.6575 550n 0.6575 550.3n 0.85 575n 0.85 575.3n 0.35
++ 600n 0.35 600.3n 0.5 625n 0.5 625.3n 0.5225 650n 0.5225 650.3n 0.4
++ 675n 0.4 675.3n 0.35 700n 0.35 700.3n 0.5225 725n 0.5225 725.3n 0.5
++ 750n 0.5 750.3n 0.45 775n 0.45 775.3n 0.85 800n 0.85 800.3n 0.4
++ 825n 0.4 825.3n 0.85 850n 0.85 850.3n 0.45 875n 0.45 875.3n 0.85
++ 900n 0.85 900.3n 0.5425 925n 0.5425 925.3n 0.57 950n 0.57 950.3n 0.59
++ 975n 0.59 975.3n 0.85 1000n 0.85 1000.3n 0.57 1025n 0.57 1025.3n 0.85
++ 1050n 0.85 1050.3n 0.59 1075n 0.59 1075.3n 0.5425) td=126n
 vinn inn_source 0 pwl(
-+ 0 0.6 51n 0.6 51.3n 0.48 76n 0.48 76.3n 0.845 101n 0.845 101.3n 0.48
-+ 126n 0.48 126.3n 0.8 151n 0.8 151.3n 0.48 176n 0.48 176.3n 0.75 201n 0.75 201.3n 0.72
-+ 226n 0.72 226.3n 0.7 251n 0.7 251.3n 0.72 276n 0.72 276.3n 0.664 301n 0.664 301.3n 0.48
-+ 326n 0.48 326.3n 0.661 351n 0.661 351.3n 0.48 376n 0.48 376.3n 0.63 401n 0.63 401.3n 0.48
-+ 426n 0.48 426.3n 0.61 451n 0.61 451.3n 0.72 476n 0.72 476.3n 0.59 501n 0.59 501.3n 0.72
-+ 526n 0.72 526.3n 0.57 551n 0.57 551.3n 0.72 576n 0.72 576.3n 0.539 601n 0.539 601.3n 0.48
-+ 626n 0.48 626.3n 0.536 651n 0.536 651.3n 0.48 676n 0.48 676.3n 0.5 701n 0.5 701.3n 0.72
-+ 726n 0.72 726.3n 0.45 751n 0.45 751.3n 0.72 776n 0.72 776.3n 0.4 801n 0.4 801.3n 0.72
-+ 826n 0.72 826.3n 0.355 851n 0.355 851.3n 0.6) td=200n
++ 0 0.6 0.3n 0.85 25n 0.85 25.3n 0.35 50n 0.35 50.3n 0.5
++ 75n 0.5 75.3n 0.5225 100n 0.5225 100.3n 0.4 125n 0.4 125.3n 0.35
++ 150n 0.35 150.3n 0.5225 175n 0.5225 175.3n 0.5 200n 0.5 200.3n 0.45
++ 225n 0.45 225.3n 0.85 250n 0.85 250.3n 0.4 275n 0.4 275.3n 0.85
++ 300n 0.85 300.3n 0.45 325n 0.45 325.3n 0.85 350n 0.85 350.3n 0.5425
++ 375n 0.5425 375.3n 0.57 400n 0.57 400.3n 0.59 425n 0.59 425.3n 0.85
++ 450n 0.85 450.3n 0.57 475n 0.57 475.3n 0.85 500n 0.85 500.3n 0.59
++ 525n 0.59 525.3n 0.5425 550n 0.5425 550.3n 0.35 575n 0.35 575.3n 0.85
++ 600n 0.85 600.3n 0.7 625n 0.7 625.3n 0.6775 650n 0.6775 650.3n 0.8
++ 675n 0.8 675.3n 0.85 700n 0.85 700.3n 0.6775 725n 0.6775 725.3n 0.7
++ 750n 0.7 750.3n 0.75 775n 0.75 775.3n 0.35 800n 0.35 800.3n 0.8
++ 825n 0.8 825.3n 0.35 850n 0.35 850.3n 0.75 875n 0.75 875.3n 0.35
++ 900n 0.35 900.3n 0.6575 925n 0.6575 925.3n 0.63 950n 0.63 950.3n 0.61
++ 975n 0.61 975.3n 0.35 1000n 0.35 1000.3n 0.63 1025n 0.63 1025.3n 0.35
++ 1050n 0.35 1050.3n 0.61 1075n 0.61 1075.3n 0.6575) td=126n
 rinp inp_source inp 50
 rinn inn_source inn 50
 
 * marks the measured samples, drives nothing
-vmark mark 0 pwl(
-+ 0 0 76n 0 76.3n 1 101n 1 101.3n 0 126n 0 126.3n 1
-+ 151n 1 151.3n 0 176n 0 176.3n 1 201n 1 201.3n 0 226n 0 226.3n 1
-+ 251n 1 251.3n 0 276n 0 276.3n 1 301n 1 301.3n 0 326n 0 326.3n 1
-+ 351n 1 351.3n 0 376n 0 376.3n 1 401n 1 401.3n 0 426n 0 426.3n 1
-+ 451n 1 451.3n 0 476n 0 476.3n 1 501n 1 501.3n 0 526n 0 526.3n 1
-+ 551n 1 551.3n 0 576n 0 576.3n 1 601n 1 601.3n 0 626n 0 626.3n 1
-+ 651n 1 651.3n 0 676n 0 676.3n 1 701n 1 701.3n 0 726n 0 726.3n 1
-+ 751n 1 751.3n 0 776n 0 776.3n 1 801n 1 801.3n 0 826n 0 826.3n 1
-+ 851n 1 851.3n 0) td=200n
+vmark mark 0 pwl(0 0 151n 0 151.3n 1)
 rmark mark 0 1meg
 
 * clock, bias and thresholds
@@ -70,17 +77,18 @@ xd6 ib6 ib6 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 $ same as the stage diode
 
 * the sampling networks float while they hold, so the operating point needs a shunt on
 * every node; 10 Gohm moves a held plate by under 1 uV in a phase
-* trapezoidal integration: at typ its point errors at reltol 1e-4 and 3e-5 agree within
-* 0.04 mV, while gear damps the residue's ringing, and its point errors differ from those by
-* up to 0.3 mV at 1e-4 and 0.14 mV at 2e-5, with a smaller worst error (0.447 % and 0.484 %
-* against 0.507 % and 0.502 %); it also takes 6.2 instead of 10 CPU minutes
+* The residue still rings at the end of amplify, so the maximum step sets the accuracy: at
+* typ, point errors and settling at 250 ps lie within 0.06 and 0.14 mV of a run at 125 ps
+* and reltol 2e-5, where 500 ps left 0.20 and 0.39 mV, for 3 % more Newton iterations.
 .option method=trap reltol=1e-4 rshunt=1e10 itl1=1000 klu
 
 .control
 set num_threads=1
-save inp inn r1p r1n refp refn hi1 lo1 p1e p2e mark
-tran 100p 1075n 0 500p
-let vin = v(inp) - v(inn)
+save inp_source inn_source r1p r1n refp refn hi1 lo1 p1e p2e mark
+tran 100p 1226.5n 0 250p
+
+* the input is read at the source, because stage 1's own sampling edge kicks its pins
+let vin = v(inp_source) - v(inn_source)
 let vres = v(r1p) - v(r1n)
 let vref = v(refp) - v(refn)
 wrdata residue.txt vin vres vref v(hi1) v(lo1) v(p1e) v(p2e) v(mark)

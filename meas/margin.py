@@ -64,6 +64,14 @@ def low_frequency_gain_db(response):
     return float(20 * np.log10(np.abs(response[0])))
 
 
+def feedback_factor(frequency, response, at=10e6):
+    """Magnitude of the summing-node share of the fed-back voltage, at a frequency where the
+    capacitors set it and the switches do not."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasurementError(f"the sweep does not reach {at:.3g} Hz")
+    return float(np.interp(np.log10(at), np.log10(frequency), np.abs(response)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -79,7 +87,7 @@ def main(argv=None):
         return 0
 
     try:
-        margins, common, gains, ugfs = [], [], [], []
+        margins, common, gains, ugfs, betas = [], [], [], [], []
         for position in args.positions:
             def path(kind):
                 return os.path.join(args.dir, f"{args.prefix}_{kind}_{position}.txt")
@@ -89,12 +97,15 @@ def main(argv=None):
             frequency, gain = read_complex(path("ota"))
             gains.append(low_frequency_gain_db(gain))
             ugfs.append(unity_gain_frequency(frequency, gain))
+            betas.append(feedback_factor(*read_complex(path("beta"))))
             print(f"{position}: margin {margins[-1]:.1f} deg, common mode {common[-1]:.1f} deg, "
-                  f"gain {gains[-1]:.1f} dB, ugf {ugfs[-1] / 1e6:.0f} MHz")
+                  f"gain at zero residue {gains[-1]:.1f} dB, ugf {ugfs[-1] / 1e6:.0f} MHz, "
+                  f"beta {betas[-1]:.3f}")
         print(f"pm_deg = {min(margins):.2f}")
         print(f"cm_pm_deg = {min(common):.2f}")
-        print(f"ota_gain_db = {min(gains):.2f}")
+        print(f"ota_gain_zero_db = {min(gains):.2f}")
         print(f"ota_ugf_mhz = {min(ugfs) / 1e6:.1f}")
+        print(f"beta = {min(betas):.3f}")
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -10,6 +11,37 @@ from meas.wrdata import MeasurementError, read_columns
 
 VREF = 0.5
 NAMES = ["vin", "vres", "vref", "hi", "lo", "sample", "next", "mark"]
+
+# Vref is read this long before stage 2's sampling instant, because stage 2's top-plate
+# switches return their charge to refn (their vcmi) on that edge and kick it by about 1.7 mV.
+QUIET = 0.5e-9
+
+# settling is the residue's movement over this window before stage 2's sampling instant
+WINDOW = 1e-9
+
+# inputs closer than this are one measured point
+SAME_POINT = 2e-3
+
+# a residue at least this large is an extreme one
+EXTREME = 0.9 * VREF
+
+
+@dataclass
+class Sample:
+    vin: float
+    code: int
+    vref: float
+    vres: float
+    settle: float
+    measured: bool
+
+    @property
+    def ideal(self):
+        return 2 * self.vin - self.code * self.vref
+
+    @property
+    def error(self):
+        return self.vres - self.ideal
 
 
 def falling_edges(time, wave, threshold):
@@ -30,60 +62,112 @@ def decision(hi, lo):
 
 
 def residue_errors(data, sample_level=0.75):
-    """Return (vin, D, residue, error) for every marked sample.
+    """Every sample of the run in order, measured or not.
 
-    data holds the columns of NAMES, each after its own time column. The input is taken
-    where the stage's early sampling phase falls through sample_level of its high level, and
-    the residue, the reference and the decision where the next stage's early phase falls
-    through half of it.
+    data holds the columns of NAMES, each after its own time column. A sampling instant is
+    where an early phase falls through sample_level of its high level: the stage's own phase
+    for the input, the next stage's for the residue and the decision.
     """
     time = data[:, 0]
     wave = {name: data[:, 2 * k + 1] for k, name in enumerate(NAMES)}
     high = np.max(wave["sample"])
     if high <= 0:
         raise MeasurementError("the sampling phase never rises")
-    logic = 0.5 * high
-    samples = falling_edges(time, wave["sample"], sample_level * high)
-    ends = falling_edges(time, wave["next"], logic)
-    rows = []
-    for start in samples:
-        if np.interp(start, time, wave["mark"]) < 0.5:
-            continue
+    level = sample_level * high
+    starts = falling_edges(time, wave["sample"], level)
+    ends = falling_edges(time, wave["next"], level)
+    at = lambda name, moment: float(np.interp(moment, time, wave[name]))
+    samples = []
+    for start in starts:
+        measured = at("mark", start) > 0.5
         later = ends[ends > start]
         if later.size == 0:
-            raise MeasurementError(f"no end of amplify after the sample at {start:.4g} s")
+            if measured:
+                raise MeasurementError(f"no end of amplify after the sample at {start:.4g} s")
+            continue
         end = later[0]
-        vin = np.interp(start, time, wave["vin"])
-        vres = np.interp(end, time, wave["vres"])
-        vref = np.interp(end, time, wave["vref"])
-        hi = np.interp(end, time, wave["hi"]) > logic
-        lo = np.interp(end, time, wave["lo"]) > logic
-        code = decision(hi, lo)
-        rows.append((vin, code, vres, vres - (2 * vin - code * vref)))
-    return rows
+        if end - WINDOW < time[0] or end - QUIET < start:
+            raise MeasurementError(f"amplify after the sample at {start:.4g} s is too short")
+        code = decision(at("hi", end) > 0.5 * high, at("lo", end) > 0.5 * high)
+        vres = at("vres", end)
+        samples.append(Sample(at("vin", start), code, at("vref", end - QUIET), vres,
+                              vres - at("vres", end - WINDOW), measured))
+    return samples
 
 
-def worst_percent(rows):
-    if not rows:
+def predecessor_kind(before, sample):
+    """How the sample before a measured one prepares it, as words."""
+    kinds = []
+    if abs(before.ideal) >= EXTREME and np.sign(before.ideal) == -np.sign(sample.ideal):
+        kinds.append("opposite extreme")
+    if before.code == sample.code:
+        kinds.append("same decision")
+    return ", ".join(kinds) or "other"
+
+
+def measured_pairs(samples):
+    """(sample before, measured sample) for every measured sample."""
+    pairs = []
+    for index, sample in enumerate(samples):
+        if not sample.measured:
+            continue
+        if index == 0:
+            raise MeasurementError("the first measured sample has no sample before it")
+        pairs.append((samples[index - 1], sample))
+    if not pairs:
         raise MeasurementError("no measured sample")
-    return max(abs(error) for *_, error in rows) / VREF * 100
+    return pairs
+
+
+def covered_points(pairs):
+    """Number of points seen after both an opposite extreme and a same decision, and of all points."""
+    points = []
+    for before, sample in sorted(pairs, key=lambda pair: pair[1].vin):
+        if points and sample.vin - points[-1][-1][1].vin < SAME_POINT:
+            points[-1].append((before, sample))
+        else:
+            points.append([(before, sample)])
+    covered = 0
+    for point in points:
+        kinds = [predecessor_kind(before, sample) for before, sample in point]
+        opposite = {index for index, kind in enumerate(kinds) if "opposite extreme" in kind}
+        same = {index for index, kind in enumerate(kinds) if "same decision" in kind}
+        if opposite and same and len(opposite | same) > 1:
+            covered += 1
+    return covered, len(points)
+
+
+def worst_percent(samples):
+    return max(abs(sample.error) for sample in samples) / VREF * 100
+
+
+def worst_settle_mv(samples):
+    return max(abs(sample.settle) for sample in samples) * 1e3
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "residue.txt"))
-    parser.add_argument("--points", type=int, default=16, help="least number of measured samples")
-    # the nmos top-plate switch opens about 0.45 V above its 0.35 V source, a quarter of the
-    # way down the edge, before the comparators strobed by the complement kick the inputs
+    parser.add_argument("--points", type=int, default=16,
+                        help="least number of inputs seen after both an opposite extreme and a same decision")
+    # the nmos top-plate switches of both stages open about 0.45 V above their 0.35 V source, a
+    # quarter of the way down the edge, before the comparators strobed by the complement kick
     parser.add_argument("--sample-level", type=float, default=0.75)
     args = parser.parse_args(argv)
     try:
-        rows = residue_errors(read_columns(args.file, 2 * len(NAMES)), args.sample_level)
-        if len(rows) < args.points:
-            raise MeasurementError(f"{len(rows)} measured samples, {args.points} needed")
-        for vin, code, vres, error in rows:
-            print(f"vin {vin:+.5f} V  D {code:+d}  residue {vres:+.5f} V  error {error * 1e3:+.3f} mV")
-        print(f"error_pct = {worst_percent(rows):.4f}")
+        pairs = measured_pairs(residue_errors(read_columns(args.file, 2 * len(NAMES)), args.sample_level))
+        for before, sample in pairs:
+            print(f"vin {sample.vin:+.5f} V  D {sample.code:+d}  residue {sample.vres:+.5f} V  "
+                  f"error {sample.error * 1e3:+.3f} mV  settle {sample.settle * 1e3:+.3f} mV  "
+                  f"after vin {before.vin:+.5f} V  D {before.code:+d}  residue {before.vres:+.5f} V  "
+                  f"{predecessor_kind(before, sample)}")
+        covered, total = covered_points(pairs)
+        print(f"points seen after an opposite extreme and after a same decision: {covered} of {total}")
+        if covered < args.points:
+            raise MeasurementError(f"{covered} points seen after both kinds of sample, {args.points} needed")
+        measured = [sample for _, sample in pairs]
+        print(f"error_pct = {worst_percent(measured):.4f}")
+        print(f"settle_mv = {worst_settle_mv(measured):.4f}")
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

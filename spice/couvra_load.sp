@@ -55,14 +55,34 @@ xtd sump pse sumn vss sg13_lv_nmos w=20u l=0.13u ng=4 $ 180 ohm across the summi
 xtp sump pse vcmi vss sg13_lv_nmos w=3u l=0.13u ng=1 $ common mode only, small for the summing-node budget
 xtn sumn pse vcmi vss sg13_lv_nmos w=3u l=0.13u ng=1 $ same as xtp
 
-* estimated wiring
-cwsp sump vss 6f $ estimated wiring, summing node
-cwsn sumn vss 6f $ estimated wiring, summing node
-cwfp cfp vss 10f $ estimated wiring and bottom-plate parasitic of cf
-cwfn cfn vss 10f $ estimated wiring and bottom-plate parasitic of cf
-cwap cap vss 5f $ estimated wiring and bottom-plate parasitic
-cwbp cbp vss 5f $ estimated wiring and bottom-plate parasitic
-cwan can vss 5f $ estimated wiring and bottom-plate parasitic
-cwbn cbn vss 5f $ estimated wiring and bottom-plate parasitic
+* flip switches, held off as while the mdac samples
+* their plate-side junctions load the previous stage, and their far ends go to vcmi
+xffpn cfp vss vcmi vss sg13_lv_nmos w=16u l=0.3u ng=4
+xffpp cfp vdd vcmi vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xffnn cfn vss vcmi vss sg13_lv_nmos w=16u l=0.3u ng=4
+xffnp cfn vdd vcmi vdd sg13_lv_pmos w=32u l=0.13u ng=8
+
+* dac switches, held off as while the mdac samples
+* vcmi is refn wherever the load is placed, and the pmos far ends go to vdd
+xdapp cap vdd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xdapn cap vss vcmi vss sg13_lv_nmos w=5u l=0.13u ng=1
+xdbpp cbp vdd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xdbpn cbp vss vcmi vss sg13_lv_nmos w=5u l=0.13u ng=1
+xdanp can vdd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xdann can vss vcmi vss sg13_lv_nmos w=5u l=0.13u ng=1
+xdbnp cbn vdd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xdbnn cbn vss vcmi vss sg13_lv_nmos w=5u l=0.13u ng=1
+
+* wiring of the drawn mdac's plates
+* the load stays a schematic, so it carries the capacitance that the extraction of
+* layout/couvra_mdac.py gives each plate net, to ground and to its neighbours together
+cwsp sump vss 35f
+cwsn sumn vss 34f
+cwfp cfp vss 64f
+cwfn cfn vss 62f
+cwap cap vss 45f
+cwbp cbp vss 43f
+cwan can vss 46f
+cwbn cbn vss 49f
 
 .ends couvra_load

@@ -137,16 +137,4 @@ xdbnn cbn hbn refn vss sg13_lv_nmos w=5u l=0.13u ng=1 $ same as xdapn
 * amplifier, summing node p drives the inverting side of outp
 xota sumn sump outp outn cmc cmg k3 vcmi ib psl psbl pal pabl pae vdd vss couvra_ota
 
-* estimated wiring
-cwsp sump vss 6f $ estimated wiring, summing node
-cwsn sumn vss 6f $ estimated wiring, summing node
-cwop outp vss 15f $ estimated wiring, output to the next stage
-cwon outn vss 15f $ estimated wiring, output to the next stage
-cwfp cfp vss 10f $ estimated wiring and bottom-plate parasitic of cf
-cwfn cfn vss 10f $ estimated wiring and bottom-plate parasitic of cf
-cwap cap vss 5f $ estimated wiring and bottom-plate parasitic
-cwbp cbp vss 5f $ estimated wiring and bottom-plate parasitic
-cwan can vss 5f $ estimated wiring and bottom-plate parasitic
-cwbn cbn vss 5f $ estimated wiring and bottom-plate parasitic
-
 .ends couvra_mdac

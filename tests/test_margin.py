@@ -23,6 +23,12 @@ def test_gain_and_unity_gain_frequency():
     assert margin.unity_gain_frequency(frequency, response) == pytest.approx(296.0e6, rel=0.01)
 
 
+def test_feedback_factor_below_the_switch_pole():
+    assert margin.feedback_factor(*loop("beta_a")) == pytest.approx(0.41, abs=0.001)
+    with pytest.raises(MeasurementError):
+        margin.feedback_factor(*loop("beta_a"), at=1e10)
+
+
 def test_positive_feedback_gives_negative_margin():
     assert margin.phase_margin(*loop("dm_positive")) < 0
 
@@ -33,7 +39,8 @@ def test_worst_of_two_positions(order, capsys):
     out = capsys.readouterr().out
     assert "pm_deg = 46.0" in out or "pm_deg = 46.1" in out
     assert "cm_pm_deg = 42.7" in out or "cm_pm_deg = 42.8" in out
-    assert "ota_gain_db = 62.00" in out
+    assert "ota_gain_zero_db = 62.00" in out
+    assert "beta = 0.390" in out
     assert "ota_ugf_mhz = 249." in out or "ota_ugf_mhz = 250." in out
 
 
@@ -60,3 +67,9 @@ def test_outside_checks_leaves_the_deck_figures(tmp_path, capsys):
 
 def test_empty_folder_fails(tmp_path):
     assert margin.main(["--dir", str(tmp_path), "--prefix", "margin"]) == 1
+
+
+def test_missing_feedback_factor_fails(tmp_path):
+    for kind in ["dm", "cm", "ota"]:
+        (tmp_path / f"margin_{kind}_a.txt").write_text((CASES / f"margin_{kind}_a.txt").read_text())
+    assert margin.main(["--dir", str(tmp_path), "--prefix", "margin", "--positions", "a"]) == 1

@@ -39,7 +39,18 @@ Each entry is a failure met during design, with its cause and the fix.
 | sampling switch, 88 um NMOS with 176 um PMOS per side (ohm) | 23 | 33 | 59 | 135 | 156 | 111 | 48 | 28 | 20 |
 | flip switch, 16 um NMOS with 32 um PMOS (ohm) | 126 | 183 | 323 | 740 | 857 | 609 | 261 | 154 | 110 |
 
-**Feedback factor below plan.** The 64 um input pair puts about 230 fF on each summing node against the 44 fF budget, so beta is 0.31 to 0.32 instead of 0.45. The gain boosters keep the static error small in spite of it.
+**Feedback factor misread.** The figure of 0.31 came from the ratio of loop gain to OTA gain, which also holds the loading of the feedback network on the outputs. The loop bench now takes beta as the summing-node voltage over the fed-back voltage at 10 MHz, where the capacitors alone set it. With the 64 um input pair this gave 0.416 at ss_hot and 0.396 at ff_cold, where the bcs capacitors are smallest (loop runs of the 64 um pair, `ngspice` on the loop deck of the working tree, 21 Dec). A 56 um pair gives 0.404 at ff_cold and 0.423 at ss_hot, about 80 fF of summing-node parasitic per side, and keeps ota_ugf at 262 MHz at ss_hot.
+
+**OTA gain at the residue extremes.** At ss_hot (1.08 V, 100 C) the outputs at +-0.245 V per side leave 0.30 V for two devices above and two below, and the lowest gain over zero and both extremes was 51.2 dB. Three attempts, each with the loop deck at ss_hot:
+
+| Attempt | Change | Lowest gain | Gain at zero | ota_ugf |
+|---|---|---|---|---|
+| 1 | xm5/xm6 36 to 72 um, xm7/xm8 80 to 160 um, xmb6 doubled to re-centre the PMOS cascode bias | 54.5 dB | 60.0 dB | 222 MHz |
+| 1b | as 1, xmb6 four times, which left xm9 0.10 V and failed the saturation check | not taken | 56.8 dB | not taken |
+| 2 | gain boost on the PMOS cascodes (NMOS followers into a PMOS-input pair), tp held one ptat drop under vdd | 58.0 dB | 62.3 dB | 220 MHz |
+| 3 | as 2, with xm5/xm6 48 um at L = 0.3 um (faster fp pole), folding nodes 0.02 V lower and the boosters' own gain raised | 59.4 dB | 61.5 dB | 270 MHz |
+
+Longer devices in the NMOS boosters left their gain at 23 dB and pushed their doublet into the crossover (50 degrees, 162 MHz), and half their current did the same, so neither was kept. The slow PMOS booster of attempt 3 (29 dB, 10 uA a side) made the large-step settling worse (residue error at typ 0.500 % against 0.389 % without it). The booster now runs at 20 uA a side with shorter devices (25 dB), which gives 58.3 dB at the extremes and 60.6 dB at zero at ss_hot, and 0.369 % at typ. The lowest gain stays under 60 dB at ss_hot and is listed on signoff/pending with this figure.
 
 **Bench mechanics.** Sampling networks float in dc, so the stage benches run with a 10 Gohm shunt on every node. The first loop deck held the capacitor-only nodes with 1e15 ohm and 1 fH during its transients, which made them about twice as slow (100 ns of the loop harness at typ: 99.7 CPU s, against 47.6 s with no holds and 53.8 s with 1 ohm and 1e6 H). The holds are now 1 ohm with 1e6 H during the transient and 1e12 H after it. The amplifier is open at dc, so the hold sources also servo the outputs onto their transient levels. With only that servo, the operating points at the swing ends failed at some corners (singular matrix, then a failed transient operating point), and stepping the targets did not help, because ngspice starts every operating point from scratch. The loop deck now also pins the outputs after its transient, and every level converges.
 
@@ -71,14 +82,103 @@ Each entry is a failure met during design, with its cause and the fix.
 
 **The start-up fault is caught at ss_cold only.** With the start-up gate tied to its source, leakage still starts the core at typ, ss_hot and ff_cold (1.33 to 1.77 us), because the 4:1 NMOS ratio lets the zero-current state grow. At ss_cold it never starts.
 
+## Offset, noise and flash benches
+
+**Noise referred without the summing-node parasitic.** The sampling term was the noise of the voltage across Cs + Cf alone (118.8 uV at typ), but the charge held on each summing node is (Cs + Cf)(vb - vs) - Cp·vs, so the input sees the array voltage less Cp/(Cs + Cf) of the summing-node voltage (review case D6). The noise deck now runs .noise on the array voltage, on the summing-node voltage and on their difference, which gives their correlation, and takes Cp as the capacitance of each summing node at 10 MHz while sampling, driven apart by a pair of current probes, less eight times that of a lone cap_cmim unit measured the same way. meas.noise refers the terms, and tests/test_noise.py checks it against 2kT(Cs + Cf + Cp)/(Cs + Cf)² on an ideal network. Cp came out 96 to 98 fF per side at every corner, about 10 fF of it the top-plate switches' channels, which are gone once they open. The sampling term at typ rose from 118.8 to 147.9 uV and input_uv from 218.8 to 235.9 uV. Figures at each corner are in the README's results.
+
+**Noise deck run time.** With three sampling runs instead of one the deck took 5.7 CPU minutes at typ. Each of its seven operating points failed 1,000 plain Newton iterations and both gmin-stepping methods before source stepping found it, about 50 s each. The deck now goes to source stepping after 100 iterations (`itl1=100 gminsteps=0`), which finds the same node voltages in 4 s, and the bench takes 0.8 to 1.9 CPU minutes a corner with unchanged figures (input_uv 235.867 uV at typ both ways).
+
+**Flash thresholds set by the kickback on their source.** A first flash deck fed the three flash comparators from a 50 ohm source, as the offset bench feeds its comparator. Its outer thresholds came out 25.9 mV outside ±Vref/2 at typ, the middle one 0.2 mV off. With stiff sources on both pairs the same comparator switched between +0.25 and +0.26 V. When the tail turns on, the gates of the conducting input devices are pulled down, by 25 mV on a 50 ohm source shared by five comparators against 8 mV on the ladder's 8 pF taps, so the signal pair loses part of its difference and the outer thresholds move outward. In the converter the stage 6 output itself sags by 20 to 40 mV at the flash strobe (loop deck at typ, residue -0.48 V), so neither source stands for it. The flash deck now drives the flash from stage 6 with its dummy sampling network, ramps the residue through a window about each threshold, and reads the residue just before each strobe beside each decision. A window of ±40 mV about ±Vref/2 was too narrow: the outer comparators decided low over all of it. The offset bench still feeds the stage comparator from 50 ohm, so its threshold error without mismatch includes part of this effect at the smaller ±62.5 mV per side.
+
 ## Recorded runs outside CI
 
 **Mismatch (review case S1).** The residue bench and the adc bench were each run once at typ with the kit's mismatch libraries for MOS, resistors and capacitors and `.option seed=7`, as copies of the run decks that `signoff sim` wrote (raw ngspice, outside CI). The residue error rose from 0.450 % to 0.800 %: every point moved by about +1.5 mV, the offset of the stage, and the errors proportional to D stayed. The whole converter with mismatch gave 49.5 dB SNDR, 57.9 dB SFDR and 8.79 mW (bias_ratio 0.996), against 47.3 dB without mismatch, so this draw shows no sign of outputs driven to the rails while stages sample.
 
 **Residue corners, first CMFB.** With the first CMFB (refresh while sampling, ib-diode reference), the residue bench at each corner gave 0.450 % (typ), 0.577 % (ss_hot), 0.585 % (ff_cold) and 2.38 % (ss_cold). At ss_cold the input at -0.49 V gave an 11.9 mV error, because stage 1 runs out of output headroom at negative full scale. The same corner gives the 37.9 dB SNDR of the adc bench, with output errors of up to 6 LSB for inputs near negative full scale.
 
+**Flash thresholds for the model (review case D4).** benches/flash_threshold.sp, run once a corner outside CI by `signoff sim build/b/work.toml flash_threshold --corner CORNER`, where build/b/work.toml is a copy of signoff/couvra.toml with one more bench entry (name flash_threshold, that deck, 40 minutes). It ran on the working tree of 2026-12-21 with an intermediate edit of the OTA (spice/couvra_ota.sp at blob e070080), so it has to be repeated once the OTA is final. The figures are threshold errors at the stage 6 output, differential, against ±Vref/2 read from the ladder at each strobe and against 0. Each lies halfway between the highest residue that gave a low decision and the lowest that gave a high one, 4.1 mV apart for the outer comparators and 5.4 mV for the middle one.
+
+| Corner | High, +Vref/2 (mV) | Middle, 0 (mV) | Low, -Vref/2 (mV) | Stage 6 output common mode from k3 (mV) | CPU minutes |
+|---|---|---|---|---|---|
+| typ | +47.3 | +0.16 | -47.2 | +0.22 | 8.3 |
+| ss_hot | +42.7 | +0.15 | -42.5 | -0.14 | 8.5 |
+| ss_cold | +59.7 | +0.16 | -59.4 | -0.37 | 9.3 |
+| ff_cold | +51.6 | +0.19 | -51.4 | +0.52 | 10.3 |
+
+**Output common mode for the offset bench (review case D4).** `signoff sim signoff/couvra.toml loop --corner CORNER`, with `--at temp=0` and `--at temp=100` at typ, on commit 80da599 (the OTA before the edit above). The offset bench takes the stage 1 values at typ.
+
+| Run | Stage 1 from k3 (mV) | Last stage from k3 (mV) |
+|---|---|---|
+| typ, 0 C | +4.40 | +2.56 |
+| typ, 27 C | +3.81 | +1.90 |
+| typ, 100 C | +1.13 | -0.87 |
+| ss_hot | +4.97 | +3.53 |
+| ss_cold | +7.89 | +6.42 |
+| ff_cold | +1.83 | +0.35 |
+
 ## Run time
 
 The 10-cycle probe of the whole converter at ss_cold took 3.3 CPU minutes, including an operating point of about 1 minute. The first full adc runs, on gear with xtrtol=7, took 20.6 to 21.2 CPU minutes at each corner; README, Run time, has the current minutes. The first loop bench took about 15 to 22 CPU minutes per corner, in three transients with stiff holds and ten ac sweeps. It now runs one transient of 10 cycles, all four Tian probes in two ac sweeps with the operating point kept between them (`option noopac`), KLU and trapezoidal integration (the same figures as gear in 20 % less time). Trapezoidal integration made the whole-converter runs 28 % shorter (16 instead of 22.5 minutes at typ and ss_cold, SNDR within 0.2 dB of gear), but it stopped some of them (see Whole converter, timestep too small). They now run gear with xtrtol=20, which on a 12-cycle probe at typ took 126 CPU s against 220 s with xtrtol=7 and 170 s with trapezoidal integration, and gave the same SNDR at typ as xtrtol=7 (47.83 dB, `signoff sim ... adc`). The noise deck checks the rppd noise over one decade instead of eight, and the offset search stops at 0.5 mV instead of 0.1 mV.
 
 **Residue and noise benches shortened.** The residue bench at typ took 10 CPU minutes with gear at reltol 1e-4. Trapezoidal integration took 6.2 minutes and gave point errors within 0.04 mV of its own run at reltol 3e-5 (0.507 % and 0.502 %), while gear's point errors differed from those by up to 0.3 mV at 1e-4 and 0.14 mV at 2e-5, with a smaller worst error (0.447 % and 0.484 %): gear damps the residue's ringing after each step (review case D9). The bench now runs trapezoidal integration at 1e-4, so its figure rose with the accuracy, not with the circuit. The noise deck's transient only sets the held levels, and trapezoidal integration at the default reltol took 2.9 instead of 5.2 CPU minutes at typ with input_uv 218.812 against 218.807 uV, and the same figures to 0.02 uV at every corner (`signoff sim ... noise`). The residue bench is still over the 5-minute aim.
+
+## Residue bench and set-up
+
+**Error that followed the decision.** The residue bench at typ gave errors that differed by about 1.9 mV between D = -1, 0 and +1 at equal residue (0.507 %, `signoff sim signoff/couvra.toml residue --corner typ`, working tree of 2026-12-21 with the MDAC and OTA of commit 80da599, as for every run in this section). Copies of that run's deck were run under ngspice outside CI with stage 1's DAC plates, summing nodes, outputs, references and OTA nodes saved, and the residue was split into the error of the plates, of the flip switches, of the summing nodes and of the held charge. The cause was the measurement, not the MDAC. At stage 2's sampling instant REFN drops by 1.69 mV (REFP by 0.03 mV), because stage 2's top-plate switches return their charge through vcmi, which is REFN. The bench read Vref there, so the ideal residue 2Vin - D·Vref was off by 1.62 mV times D. A short run with stage 2's vcmi on its own 10 ohm copy of REFN moved the drop to that copy (1.71 mV) and left 0.05 mV on REFN. The bench also read Vin at the pins during stage 1's own sampling edge, which pulls them down by 3.8 mV in common mode and moves the difference by up to 0.46 mV. A run with the decisions forced from sources and stage 1's comparators on their own copy of the input changed no error by more than 0.1 mV, so the comparators' kickback and outputs play no part.
+
+The bench now reads Vin at the source, Vref half a nanosecond before stage 2's sampling instant, and the residue and the decision where stage 2's early phase falls through 75 % of its swing, the level at which its top-plate switch opens (as for stage 1's sample). On the same run the errors at equal residue then agree within 0.18 mV over the three decisions (table, with D = 0 interpolated between its neighbouring inputs), and the worst error is 0.280 % instead of 0.507 %. The bench with its new sequence gives 0.297 % at typ. The kick itself stays in the figure, because stage 1's plates on REFN follow part of it before stage 2 samples (0.41 mV times D at typ).
+
+| Residue | D = +1 | D = 0 | D = -1 |
+|---|---|---|---|
+| -0.1 V, Vin and Vref read as before (mV) | +0.79 | -0.10 | -1.06 |
+| -0.1 V, as now (mV) | +0.20 | +0.07 | +0.02 |
+| +0.1 V, as before (mV) | +1.95 | +0.97 | +0.09 |
+| +0.1 V, as now (mV) | +0.80 | +0.78 | +0.72 |
+
+**Stage 1's thresholds.** Stage 1's comparators decide at about ±0.1375 V at typ instead of ±0.125 V. Inputs of ±0.135 V gave D = 0 and ±0.14 V gave D = ±1, so the former threshold points at ±0.122 and ±0.128 V were both inside the D = 0 range. The bench now places them at ±0.115 and ±0.155 V.
+
+**Maximum step.** The residue still rings at the end of amplify, so the maximum time step sets the accuracy of the residue bench, not the relative tolerance. On a 21-cycle copy of the deck at typ, point errors with trapezoidal integration, reltol 1e-4 and a 500 ps maximum step lay up to 0.20 mV from a run at reltol 2e-5 and 125 ps, and the settling figure up to 0.39 mV. A 250 ps maximum step brings both to 0.06 and 0.14 mV for 3 % more Newton iterations. A 1 ns step (0.33 mV off) and reltol 2e-4 (0.25 mV off at 500 ps, 0.12 mV at 250 ps) were faster but coarser.
+
+**Run time.** Every one of the 16 inputs needs a sample with an extreme residue before it, and an extreme residue comes only from a full-scale input, so the sequence cannot be shorter than 16 such samples and two of each other input, 44 samples in all. With five cycles of CMFB start-up the deck runs 49 cycles, and it took 7.0 CPU minutes at typ and 8.5 at ss_cold (`signoff sim`, with four to six other ngspice runs on the machine), over the 5 minutes allowed a bench. About 350 of the 420 time points of a cycle fall in the 2 ns after each clock edge, so the cost goes with the number of cycles. Tolerances do not move it much. A 1 ns maximum step removed 2 % of the time points, abstol of 100 pA with vntol of 10 uV 4 % of the Newton iterations, and 25 Newton iterations a point left the same steps rejected.
+
+**Memory through stage 2's capacitors.** With opposite extremes before them, the full-scale points show what the former sequence hid. When stage 1 starts to amplify, stage 2 starts to sample, and its bottom plates still hold its last DAC levels and its last residue. In a short copy of the deck at typ both were at +0.50 V after +0.5 V, and stage 1's output was thrown to +181 mV 1 ns into amplifying -0.5 V, against -155 mV after -0.4 V. The residue then still moves by up to 1.5 mV in the last nanosecond at typ (review case D9), so the previous sample counts at the sampling instant. At typ -0.5 V gave +0.10 mV after +0.5 V and +1.06 to +1.49 mV after any other input, and +0.5 V gave +0.55 mV after -0.5 V and -0.18 to -0.63 mV after any other.
+
+At ss_cold the same sequence gave 2.38 % (`signoff sim signoff/couvra.toml residue --corner ss_cold`). -0.5 V gave -11.9 mV after +0.5 V and +5.5 to +8.3 mV after any other input, +0.5 V gave -2.0 mV after -0.5 V and -5.0 to -7.7 mV after any other, and the residue still moved by up to 16.4 mV in the last nanosecond. The former bench measured ±0.49 V after mild predecessors and gave 0.598 % there. Full scale is now ±0.5 V, which is also the only input whose residue is an extreme, and both the output swing at full scale and the 1 V excursion after an opposite extreme cost accuracy at ss_cold.
+
+**Dummy load without the amplify switches.** couvra_load had the MDAC's buffers, capacitors, sampling and top-plate switches, but not the flip switches and DAC switches, whose junctions also sit on the plates while the MDAC samples. They are now in it, held off, and tests/test_load.py fails when any device of the MDAC on the sampling network differs from the load's in name, nodes or size. The load leaves out the OTA, whose input gates sit on summing nodes that the top-plate switches hold, and the output reset, whose gates are its only tie to the sampling-phase buffer.
+
+**Python packages on a fresh machine.** `make deps` ran `pip install` with the system's python3. On Debian's Python that stops with "externally-managed-environment" (PEP 668), so `make adc` could only work where another Python came first on the path. The Makefile now makes a venv in build/venv that sees the system's packages, installs requirements.txt into it, imports each listed package, and puts the venv first on the path, so that the benches' post scripts use it too. Where the Python lacks ensurepip, the venv is made without pip and borrows the system's. `.ci/run` installs python3-pip and python3-venv with apt and reaches the same list through `make test`. Each of these passed in a fresh clone with an empty HOME: `make deps BASE_PYTHON=/usr/bin/python3` (Debian's 3.13, 14 s), the same through a stand-in that refuses ensurepip, `make pytest` with the default python3, and `make adc`, which installed and built before its simulation started and was then stopped.
+
+## Layout
+
+The first-stage MDAC is drawn by a klayout.db script (`make layout`) from the kit's PCells. Devices stand in rows and reach Metal4 tracks, one a net, in the channels above and below them through Metal3 stubs, and Metal5 trunks, 2 um apart and mirrored for the two halves, join the tracks of a net. Sizes are read from the schematic by instance name, while the connections are written in the script, so that LVS compares two independent descriptions. The 16 signal units sit in the middle of a 6 by 6 array of 5.72 um units at 9 um pitch with every group of each side centred on the array, inside a ring of dummy units tied to vss. TopMetal2 stripes take the top plates of each row of units, and two spines over the dummy columns carry the summing nodes to the input pair, which is split ABBA like the folding sinks. Its picture for the datasheet is drawn by `make layout-png`.
+
+The figures below come from `signoff run` of a copy of the drawn MDAC's configuration whose schematic has no estimated wire loads, which LVS refuses as ideal elements (working tree of 2026-12-21). DRC found no violation, LVS matched 182 devices and 23 ports, the planted Cs-on-Cf fault failed LVS, and the block is 89.3 by 311.0 um (27,760 um2) with 1,719 fF of extracted wiring.
+
+| Corner | Loop phase margin, extracted (deg) | Output common mode from k3 (mV) |
+|---|---|---|
+| typ | 77.99 | 6.56 |
+| ss_hot | 75.08 | 7.56 |
+| ss_cold | 74.57 | 9.63 |
+| ff_cold | 77.62 | 3.43 |
+
+| Node | Extracted wiring (fF) | Estimate in the schematic (fF) |
+|---|---|---|
+| sump, sumn | 34.9, 34.3, of which 9.0 between them | 6 |
+| outp, outn | 49.6, 54.8 | 15 |
+| cfp, cfn | 64.2, 62.4 | 10 |
+| cap, can, cbp, cbn | 45.1, 45.5, 43.4, 49.0 | 5 |
+
+**A PCell that never returned.** The script read a bare ng=1 as a length in metres and asked the kit's nmos PCell for a million fingers. Only w and l are scaled now.
+
+**No room for stubs.** One-finger devices had buses too short for a drain and a source stub side by side, and stubs from both sides of a channel met in it. Buses and gate bars are now at least 1.3 um long, each channel groups the tracks reached from one side, and the stubs with the least room are drawn first.
+
+**Metal3 and Metal4 spacing.** The first GDS had 166 M3.b, 33 M4.b, 4 V3.a and 3 V3.b errors, from via pads wider than the stubs and tracks and from stubs of one net side by side with their Via3 cuts merging. Pads are left out where a stub or track covers the cut, and stubs of one net share a line or keep their spacing.
+
+**pSD gaps.** Neighbouring pmos parts 0.6 um apart left 0.24 um gaps in pSD (23 pSD.b errors), which are now filled.
+
+**Output common mode of the extraction.** The first extracted loop run ended amplify 10.5 mV above k3 at typ, over the bench's 10 mV check, against 3.8 mV for the schematic without wire loads. Mirrored trunks and the folding nodes' devices in neighbouring rows gave 9.7 mV, and a copy of that netlist gave 6.1 mV without the capacitance of cmc, cmg and the refresh plates, so the CMFB row was mirrored and the trunks moved apart, which gave 6.9 mV. The margin left at ss_cold is 0.4 mV.
+
+**Loop row not judged on the extraction.** With the comparator, clock generator, ladder, bias and load listed as cells without a layout, signoff reported the row as not measured on the layout. Only the MDAC is listed now, and the other blocks come into the loop deck as plain schematics through the simulator's include list.
+
+**Fault build refused.** The OTA gained a boosted pmos cascode while the script was written, and the script stops on a schematic device that it does not place, so the planted fault's rebuild failed. The new devices have rows and connections in the script now. A device added to the schematic always needs them, and a new size never does.

@@ -31,11 +31,11 @@ build/rtl/couvra_correction.vvp: rtl/couvra_correction.sv rtl/couvra_correction_
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s couvra_correction_cosim $^
 
-adc: deps rtl
+adc: deps rtl extracted
 	$(SIGNOFF) sim $(CONFIG) adc --corner typ
 	$(PYTHON) -m meas.plot build/signoff/couvra.sim.adc/spec/adc/typ build/adc_spectrum.png
 
-adc50: deps rtl
+adc50: deps rtl extracted
 	$(SIGNOFF) sim $(CONFIG) adc50 --corner typ
 
 # the drawn first-stage mdac and its picture, from the klayout.db scripts in layout/
@@ -48,6 +48,18 @@ layout: build/gds/couvra_mdac.gds
 build/gds/couvra_mdac.gds: layout/couvra_mdac.py spice/couvra_mdac.sp spice/couvra_ota.sp
 	$(LAYOUT_PYTHON) layout/couvra_mdac.py $@
 
+# what the converter's benches simulate: Magic's extraction, with the fingers that it writes as
+# separate devices merged back into one device each
+EXTRACTED := build/extracted/couvra_mdac_merged.spice
+
+.PHONY: extracted
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): build/gds/couvra_mdac.gds tools/merge_fingers.py
+	$(SIGNOFF) extract signoff/couvra_mdac.toml couvra_mdac
+	python3 -m tools.merge_fingers build/extracted/couvra_mdac.spice $@
+
 layout-png: build/gds/couvra_mdac.gds
 	$(LAYOUT_PYTHON) layout/plot_layout.py $< doc/couvra_mdac_layout.png
 
@@ -58,7 +70,7 @@ pytest: deps
 # whole-converter bench, which leaves most cores free for the drawn mdac's checks
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: deps rtl layout
+signoff: deps rtl layout extracted
 	mkdir -p build
 	status=0; pids=""; \
 	for config in $(CONFIGS); do \
@@ -75,7 +87,7 @@ test: pytest signoff
 
 # short benches at the crossing corners, outside CI; writes doc/crossings.md
 .PHONY: crossings
-crossings: deps
+crossings: deps layout extracted
 	$(PYTHON) -m tools.crossings
 
 clean:

@@ -17,11 +17,11 @@ rclk clk_src clk 50
 * signal at the driving stage's output common mode
 * The threshold scales with the ratio of the two pairs' gm, so the signal sits where stage 1
 * ends amplify, not on k3. Offsets from k3 are those that the loop bench printed for stage 1
-* at typ (signoff sim signoff/couvra.toml loop --corner typ, with --at temp=0 and temp=100,
-* commit 80da599). The row samples mismatch at typ only, so the deck holds the typ values and
-* interpolates between them in temperature.
+* at typ (signoff sim signoff/couvra.toml loop --corner typ --at temp=0,27,100, commit 6f783f7
+* with the drawn MDAC). The row samples mismatch at typ only, so the deck holds the typ values
+* and interpolates between them in temperature.
 .param vdiff=0.125
-.param cm_cold=4.40e-3 cm_room=3.81e-3 cm_hot=1.13e-3
+.param cm_cold=-0.74e-3 cm_room=-1.66e-3 cm_hot=-5.56e-3
 bcm cm 0 v=0.5375+pwl(temper, 0, cm_cold, 27, cm_room, 100, cm_hot)
 vinp inp_src cm {vdiff / 2}
 vinn inn_src cm {-vdiff / 2}

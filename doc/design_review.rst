@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification, the plan, the locked limits and the tool notes, and who worked concrete failing cases by hand. A second reading of the plan added case S1, and a review of the first whole converter added D1 to D9. The table keeps each case that held, the fix taken and the run that now covers it. Figures name the run that made them.
+The plan was reviewed before design by reviewers who had only the specification, the plan, the locked limits and the tool notes, and who worked concrete failing cases by hand. A second reading of the plan added case S1, a review of the first whole converter added D1 to D9, and a fresh-machine run added F1. The table keeps each case that held, the fix taken and the run that now covers it. Figures name the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -75,45 +75,50 @@ The plan was reviewed before design by reviewers who had only the specification,
    * - D1
      - CMFB. The refresh capacitors sat across the outputs only while the stage sampled, and were charged against the ib diode, which carries the wrong current ratio at the wrong drain voltage. The common mode was held while sampling, not where the next stage samples, and stage 1 ended amplify 22 to 73 mV above k3.
      - serious
-     - Refresh capacitors (75 fF) across the outputs in amplify beside 25 fF sense capacitors, recharged to k3 less the gate voltage of a 1/16 replica of one half of the OTA whose sink drain is held at xref like the folding nodes. Their cmc side opens on the early amplify phase: opened with the amplify phase, they stored the kick of the next stage's top-plate switch and left the common mode 10 to 17 mV high (doc/design_notes.md).
-     - loop bench at every corner (`signoff sim ... loop`, and the same figures in the clean-clone CI run of commit b466073): stage 1 ends amplify 3.9 (typ), 5.0 (ss_hot), 7.9 (ss_cold) and 1.8 mV (ff_cold) above k3, within the 10 mV check, so the loop figures are taken. The CMFB-sign fault is a [[fault]] again and is caught by cm_phase_margin in that CI run, with 0 degrees at every corner.
+     - Refresh capacitors (75 fF) across the outputs in amplify beside 25 fF sense capacitors, recharged to k3 less the gate voltage of a replica of one half of the OTA whose sink drain is held at xref like the folding nodes. Their cmc side opens on the early amplify phase: opened with the amplify phase, they stored the kick of the next stage's top-plate switch and left the common mode 10 to 17 mV high. On the drawn MDAC the replica sink is 1/17 of xm3, which centres the extracted common mode (doc/design_notes.md).
+     - loop bench at every corner on the extracted MDAC: stage 1 ends amplify +1.5 (typ), +1.6 (ss_hot), +1.7 (ss_cold) and -1.5 mV (ff_cold) from k3, the last stage -2.5 (ff_cold) to +4.8 mV (ss_cold), within the 10 mV check, so the loop figures are taken (`signoff run signoff/couvra_mdac.toml` on Magic's extraction, in the clean-clone CI run of commit 6f783f7, whose converter half was stopped). The CMFB-sign fault is a [[fault]] and patches the schematic and the layout script alike; README, Results, gives the run that caught it.
    * - D2
      - Output stack at +-0.25 V per side and 1.08 V: the output branch runs near an inversion coefficient of 1.5 at 100 C, and the gain at the residue extremes falls to about 50 dB.
      - serious
-     - Not repaired yet (wider output devices, re-centred cascode bias).
-     - the loop bench prints ota_gain_swing_db, the lowest gain over zero and both extremes: 51.2 dB at ss_hot, 59.6 dB at typ, 57.5 dB at ff_cold, 61.4 dB at ss_cold. Listed on signoff/pending as ota_gain_swing.
+     - Three attempts (doc/design_notes.md, OTA gain at the residue extremes): wider cascodes with a re-centred PMOS cascode bias, a gain-boosted PMOS cascode with tp held one PTAT drop under vdd, and faster folding nodes. The OTA now has the PMOS boost, xm5/xm6 of 48 um at L = 0.3 um and xm7/xm8 of 120 um at L = 0.13 um.
+     - the loop bench's ota_gain_db is now the lowest gain over zero and both residue extremes. On the schematic it went from 51.2 to 57.2 dB at ss_hot (loop deck of the working tree of 21 Dec), still under 60 dB, and the row stays on signoff/pending; README, Results, has every corner on the extraction.
    * - D3
      - Feedback factor 0.31 against 0.45: the input pair puts about 120 fF on each summing node and the OTA reaches about 250 MHz at ss_hot.
      - serious
-     - Not repaired yet (input pair sized for a feedback factor of 0.40 or more).
-     - ota_ugf: 249.6 MHz at ss_hot, missed, listed on signoff/pending.
+     - The 0.31 was the ratio of loop gain to OTA gain, which holds the loading of the feedback network too. The loop bench now prints beta as the summing-node share of the fed-back voltage at 10 MHz: 0.416 at ss_hot and 0.396 at ff_cold with the 64 um pair. The pair is now 56 um (0.423 and 0.404 on the schematic), and the output branch carries 105 instead of 80 uA at typ for the slew rate that D9 needs.
+     - loop bench (beta, ota_ugf_mhz) at every corner. On the extraction the summing nodes gain about 35 fF of wiring and beta falls under 0.40 (listed as summing_node_budget); README, Results, gives ota_ugf at each corner and signoff/pending what is missed.
    * - D4
      - The four-input comparator's threshold shrinks when its signal common mode sits above the threshold pair's, and the offset bench feeds the signal at k3.
      - serious
-     - D1 puts the stage outputs within 8 mV of k3. The offset bench still feeds k3, and the flash-position thresholds are not measured yet.
-     - offset bench (comparator_offset) at k3 only, for now.
+     - The offset bench feeds its signal at the output common mode that the loop bench measured for stage 1 at typ and at 0 C and 100 C, interpolated in temperature, with the source run named in the deck. The flash position's thresholds are measured once per corner by benches/flash_threshold.sp and recorded in doc/design_notes.md for the model.
+     - offset bench (comparator_offset) at both temperature ends; the recorded flash-position runs.
    * - D5
      - Residue bench: each point follows a +-0.24 V input, not an opposite-extreme residue, and the first point is measured about 3 cycles after the operating point.
      - serious
-     - The input sequence now starts after 8 cycles at zero, because with the D1 CMFB the first point at ss_cold gave a 158 mV error while the common mode settled. The predecessors, the mirrored order and the diagnosis of the error that follows the decision are not done yet.
-     - residue bench at every corner (residue_error): 0.507 % (typ), 0.452 % (ss_hot), 0.598 % (ss_cold) and 0.630 % (ff_cold) in the clean-clone CI run of commit b466073, missed and listed on signoff/pending; README, Results.
+     - 16 inputs (+-0.5, 0.4, 0.3, 0.2, 0.155, 0.115, 0.06 and 0.02 V), each measured once after a full-scale input of the opposite sign and once after one with the same decision, the second half the first mirrored, 44 samples from the sixth cycle on, each point's predecessor printed beside its error. A diagnostic run found the error of about 2 mV that followed the decision to be the bench's own: it read Vref as stage 2's top-plate charge kicked REFN by 1.7 mV, and Vin during stage 1's sampling edge. The bench now reads Vin at the source, Vref 0.5 ns before stage 2 samples, and the residue where stage 2's top-plate switch opens (doc/design_notes.md).
+     - residue bench at every corner; README, Results. The full-scale points after an opposite extreme still miss the row at ss_cold and ss_hot (signoff/pending).
    * - D6
      - Noise bench: the sampled term leaves out the charge that the summing-node parasitic carries.
      - serious
-     - Not repaired yet.
-     - noise bench: 218.8 uV at typ, read without the summing-node term.
+     - The deck takes the summing-node parasitic from the node's capacitance at 10 MHz less the array's, and meas.noise refers the held charge with it, 2kT(Cs + Cf + Cp)/(Cs + Cf)^2 for the top-plate term; tests/test_noise.py checks the referral against known kT/C values.
+     - noise bench at every corner; on the extraction at typ Cp is 107 fF and input_noise 231.7 uV (`signoff sim signoff/couvra.toml noise --corner typ`, working tree of 21 Dec).
    * - D7
      - CI cost: the loop bench took 15 to 22 CPU minutes a corner in three transients with stiff holds, and CI took 45 minutes before the mismatch row and the CMFB-sign fault came in.
      - serious
-     - The loop deck runs one transient of 10 cycles (zero, then each residue extreme for a cycle), holds of 1 ohm with 1e6 H that the first operating point uses and the transient leaves alone, all four Tian probes in two ac sweeps that keep the operating point (`option noopac`), KLU and trapezoidal integration. The whole-converter decks run gear with xtrtol=20 and abstol=1e-10 (43 % fewer CPU seconds than xtrtol=7 on a 12-cycle probe, the same SNDR at typ; trapezoidal integration was faster than xtrtol=7 too, but stopped some runs with a time step too small). The residue deck runs KLU and trapezoidal integration (6.2 instead of 10 CPU minutes at typ, and nearer its converged figure than gear), the noise deck trapezoidal integration at the default reltol for the transient that sets its held levels and an rppd check over one decade, and the offset search a 0.5 mV resolution.
-     - README, Run time: minutes per bench and corner, and the wall time of `.ci/run`: 36.0 minutes in the clean-clone CI run of commit b466073. The residue bench is still over 5 minutes a corner (7.3 to 8.2).
+     - The loop deck runs one transient of 10 cycles, holds that the first operating point uses and the transient leaves alone, all four Tian probes in two ac sweeps that keep the operating point, KLU and trapezoidal integration. The whole-converter decks run gear with xtrtol=20 and abstol=1e-10, the residue deck trapezoidal integration with KLU, the noise deck trapezoidal integration at the default reltol. Magic writes each finger of the drawn MDAC as its own device, so the converter's benches simulate the extraction with the fingers merged back (tools/merge_fingers.py), every capacitor kept.
+     - README, Run time: minutes per bench and corner, and the wall time of `.ci/run`. The residue bench is over 5 minutes a corner (signoff/pending).
    * - D8
      - Comments that disagree with the circuit, and couvra_load copied by hand from the MDAC's front end.
      - minor
-     - The OTA comments touched by D1 give the currents and gate capacitance measured at typ (sinks 380 uA and 0.47 pF). The rest, and a test that compares couvra_load with couvra_mdac, are not done yet.
-     - not covered yet.
+     - The OTA's comments give the currents and gate capacitance of an operating point at typ. couvra_load gained the flip and DAC switches that sit on the plates while the MDAC samples, and carries the drawn MDAC's extracted plate wiring.
+     - tests/test_load.py fails when a device of the MDAC's sampling network differs from the load's in name, nodes or size.
    * - D9
      - Amplify settling rings after a large residue step and still moves about 0.5 mV per ns at the next stage's sampling instant.
      - serious
-     - Not repaired yet.
-     - residue bench, as D5.
+     - The residue bench prints, beside each error, how far the residue moves over the last 1 ns before stage 2 samples, and the worst as settle_mv. A slow PMOS booster made the large step worse and runs at 20 uA a side; full scale after an opposite extreme slewed for most of amplify at ss_cold, and the output branch now carries 105 uA at typ instead of 80 (2.73 % to 1.53 % at ss_cold on the schematic).
+     - residue bench at every corner (settle_mv); still over the 0.2 mV aimed at, listed as residue_settling.
+   * - F1
+     - Fresh machine: `make adc` in a fresh clone ran its simulation and then failed on a missing matplotlib, because only `.ci/run` installed the packages, and a plain pip install is refused by Debian's Python.
+     - serious
+     - The make targets create build/venv, which sees the system's packages, install requirements.txt into it and put it first on the path; `.ci/run` reaches the same list through `make test`.
+     - `make deps` and `make pytest` in a fresh clone with an empty HOME on Debian's Python, and `make adc` up to the start of its simulation (doc/design_notes.md).

@@ -2,8 +2,8 @@
 
 * input pair and tail
 xm0 ts vbps vdd vdd sg13_lv_pmos w=224u l=0.3u ng=20 $ 37 times xmb4, 434 uA at typ, 0.15 V left between vdd and the input sources at ss_cold
-xm1 fn inp ts ts sg13_lv_pmos w=56u l=0.13u ng=14 $ 3.1 mS at typ, 257 MHz at ss_hot with a feedback factor of 0.42
-xm2 fp inn ts ts sg13_lv_pmos w=56u l=0.13u ng=14 $ matches xm1
+xm1 fn inp ts ts sg13_lv_pmos w=61.6u l=0.13u ng=14 $ 3.2 mS at typ for 250 MHz at ss_cold and ss_hot on the extracted mdac
+xm2 fp inn ts ts sg13_lv_pmos w=61.6u l=0.13u ng=14 $ matches xm1
 
 * folding current sinks, all under common-mode control
 xm3 fp cmg vss vss sg13_lv_nmos w=210u l=0.5u ng=35 $ half the tail plus one output branch, 325 uA and 0.46 pF of gate at typ

@@ -51,18 +51,20 @@ The loop bench also checks its operating point: stage 1 ends amplify 3.9 (typ), 
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block (sg13_lv MOS, rppd, cap_cmim) |
+| layout/ | klayout.db script that draws the first-stage MDAC from the kit's PCells, and the one that draws its picture |
 | rtl/ | correction logic and its d_cosim wrapper |
 | benches/ | ngspice testbenches, one per row group |
 | meas/ | measurement code used by the benches' post scripts |
+| tools/ | the crossing-corner runner behind `make crossings` |
 | tests/ | pytest tests of the measurement code and of the RTL under d_cosim, planted faults |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | doc/ | design review, design notes, datasheet plots |
 
 ## Use
 
-`make adc` installs the Python packages of requirements.txt, builds the RTL and runs one whole-converter conversion at the typical corner. It prints SNDR, SFDR, ENOB and power and writes build/adc_spectrum.png. `make test` is what CI runs: the same set-up, the measurement tests, then `signoff run signoff/couvra.toml` in full.
+`make adc` sets up the Python packages, builds the RTL and the drawn MDAC, and runs one whole-converter conversion at the typical corner with its two fixed-seed mismatch samples. It prints SNDR, SFDR, ENOB and power and writes build/adc_spectrum.png. `make test` is what CI runs: the same set-up, the measurement tests, then `signoff run` of both configurations at once, signoff/couvra.toml (every row of the specification) and signoff/couvra_mdac.toml (the drawn MDAC's DRC, LVS, extraction and its loop margin), each logged to build/NAME.log. `make layout` writes build/gds/couvra_mdac.gds, and `make crossings` runs the short benches at the crossing corners outside CI and writes doc/crossings.md.
 
-The project needs `signoff`, the project's sign-off command, which judges every row of the specification over the corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on signoff/pending. It also needs ngspice 45 with d_cosim and Icarus Verilog (the `ivlng` bridge), the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with pip, and GNU make. Both make targets install numpy, pytest and matplotlib from requirements.txt; `.ci/run` installs make, patch and pip with apt and checks for the rest.
+The project needs `signoff`, the project's sign-off command, which judges every row of the specification over the corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on signoff/pending. It also needs ngspice 45 with d_cosim and Icarus Verilog (the `ivlng` bridge), the IHP SG13G2 PDK under $PDK_ROOT, KLayout with a Python that imports klayout.db (PYTHON_EXE), Magic and Netgen for signoff's DRC and LVS, Python 3 with venv, and GNU make. The make targets create build/venv, which sees the system's packages, and install numpy, pytest and matplotlib into it from requirements.txt, because Debian's Python refuses pip installs outside a venv. `.ci/run` installs make, patch, pip and venv with apt and checks for the rest.
 
 ## Run time
 

@@ -52,6 +52,10 @@ Each entry is a failure met during design, with its cause and the fix.
 
 Longer devices in the NMOS boosters left their gain at 23 dB and pushed their doublet into the crossover (50 degrees, 162 MHz), and half their current did the same, so neither was kept. The slow PMOS booster of attempt 3 (29 dB, 10 uA a side) made the large-step settling worse (residue error at typ 0.500 % against 0.389 % without it). The booster now runs at 20 uA a side with shorter devices (25 dB), which gives 58.3 dB at the extremes and 60.6 dB at zero at ss_hot, and 0.369 % at typ. The lowest gain stays under 60 dB at ss_hot and is listed on signoff/pending with this figure.
 
+**Full-scale steps slew at ss_cold.** With the residue bench's new sequence (each point after an opposite extreme and after a same decision), full scale after an opposite extreme was still moving by 16 to 20 mV in the last nanosecond of amplify at ss_cold. The output branch set the slew rate, about 80 uA into 1.1 pF per side, and the 1 V differential step, lengthened by the kick of stage 2's plates at the start of amplify, took most of the phase. Three runs of the residue bench at ss_cold (schematic): the OTA before the PMOS boost gave 2.38 %, the PMOS-boosted OTA 2.73 %, and the same with the output branch raised from 80 to 105 uA and the tail cut from 510 to 434 uA at typ 1.53 %, with the last-nanosecond movement down to 3.3 mV. The last costs 1.1 dB of gain at the extremes at ss_hot (57.2 against 58.3 dB) and keeps ota_ugf at 257 MHz there on the schematic, and it draws 0.2 mW less. It is the design now, and residue_error stays on signoff/pending at ss_cold and ss_hot (0.50 %).
+
+**Common mode on the extraction.** The drawn MDAC put stage 1's end-of-amplify common mode 7.0 mV and the last stage's 9.6 mV above k3 at ss_cold, against the loop bench's 10 mV check, from the extracted capacitance on cmc, cmg and the refresh plates. The replica sink (xrs) went from 1/16 to 1/17 of xm3, which moved both by about 5 mV (1.7 and 4.5 mV at ss_cold, 0.7 and -0.6 mV at ff_cold, loop deck on the extraction).
+
 **Bench mechanics.** Sampling networks float in dc, so the stage benches run with a 10 Gohm shunt on every node. The first loop deck held the capacitor-only nodes with 1e15 ohm and 1 fH during its transients, which made them about twice as slow (100 ns of the loop harness at typ: 99.7 CPU s, against 47.6 s with no holds and 53.8 s with 1 ohm and 1e6 H). The holds are now 1 ohm with 1e6 H during the transient and 1e12 H after it. The amplifier is open at dc, so the hold sources also servo the outputs onto their transient levels. With only that servo, the operating points at the swing ends failed at some corners (singular matrix, then a failed transient operating point), and stepping the targets did not help, because ngspice starts every operating point from scratch. The loop deck now also pins the outputs after its transient, and every level converges.
 
 ## Comparator, flash and ladder
@@ -105,22 +109,21 @@ Longer devices in the NMOS boosters left their gain at 23 dB and pushed their do
 | ss_cold | +59.7 | +0.16 | -59.4 | -0.37 | 9.3 |
 | ff_cold | +51.6 | +0.19 | -51.4 | +0.52 | 10.3 |
 
-**Output common mode for the offset bench (review case D4).** `signoff sim signoff/couvra.toml loop --corner CORNER`, with `--at temp=0` and `--at temp=100` at typ, on commit 80da599 (the OTA before the edit above). The offset bench takes the stage 1 values at typ.
+**Output common mode for the offset bench (review case D4).** `signoff sim signoff/couvra.toml loop --corner typ --at temp=0,27,100` on commit 6f783f7 (drawn MDAC). The offset bench takes the stage 1 values.
 
-| Run | Stage 1 from k3 (mV) | Last stage from k3 (mV) |
+| Temperature | Stage 1 from k3 (mV) | Last stage from k3 (mV) |
 |---|---|---|
-| typ, 0 C | +4.40 | +2.56 |
-| typ, 27 C | +3.81 | +1.90 |
-| typ, 100 C | +1.13 | -0.87 |
-| ss_hot | +4.97 | +3.53 |
-| ss_cold | +7.89 | +6.42 |
-| ff_cold | +1.83 | +0.35 |
+| 0 C | -0.74 | -1.72 |
+| 27 C | -1.66 | -2.66 |
+| 100 C | -5.56 | -6.67 |
 
 ## Run time
 
 The 10-cycle probe of the whole converter at ss_cold took 3.3 CPU minutes, including an operating point of about 1 minute. The first full adc runs, on gear with xtrtol=7, took 20.6 to 21.2 CPU minutes at each corner; README, Run time, has the current minutes. The first loop bench took about 15 to 22 CPU minutes per corner, in three transients with stiff holds and ten ac sweeps. It now runs one transient of 10 cycles, all four Tian probes in two ac sweeps with the operating point kept between them (`option noopac`), KLU and trapezoidal integration (the same figures as gear in 20 % less time). Trapezoidal integration made the whole-converter runs 28 % shorter (16 instead of 22.5 minutes at typ and ss_cold, SNDR within 0.2 dB of gear), but it stopped some of them (see Whole converter, timestep too small). They now run gear with xtrtol=20, which on a 12-cycle probe at typ took 126 CPU s against 220 s with xtrtol=7 and 170 s with trapezoidal integration, and gave the same SNDR at typ as xtrtol=7 (47.83 dB, `signoff sim ... adc`). The noise deck checks the rppd noise over one decade instead of eight, and the offset search stops at 0.5 mV instead of 0.1 mV.
 
 **Residue and noise benches shortened.** The residue bench at typ took 10 CPU minutes with gear at reltol 1e-4. Trapezoidal integration took 6.2 minutes and gave point errors within 0.04 mV of its own run at reltol 3e-5 (0.507 % and 0.502 %), while gear's point errors differed from those by up to 0.3 mV at 1e-4 and 0.14 mV at 2e-5, with a smaller worst error (0.447 % and 0.484 %): gear damps the residue's ringing after each step (review case D9). The bench now runs trapezoidal integration at 1e-4, so its figure rose with the accuracy, not with the circuit. The noise deck's transient only sets the held levels, and trapezoidal integration at the default reltol took 2.9 instead of 5.2 CPU minutes at typ with input_uv 218.812 against 218.807 uV, and the same figures to 0.02 uV at every corner (`signoff sim ... noise`). The residue bench is still over the 5-minute aim.
+
+**Extracted MDAC in the converter's benches.** Magic writes each finger of the drawn MDAC as a one-finger device, 547 against the schematic's 160 transistors. In the clean-clone CI run of commit 6f783f7 the whole-converter runs on that netlist had used 30 CPU minutes at 50 minutes of wall time without ending, against 16 minutes on the schematic, and the run was stopped. tools/merge_fingers.py merges parallel fingers back into one device with the summed width, ng set to the finger count and the junction areas and perimeters summed on each net, and keeps every capacitor, and signoff/couvra.toml simulates that netlist (`extracted`). The residue bench at typ then took 10.1 CPU minutes against 9.6 on the schematic, while Magic's own netlist had not finished at 11.5 (raw ngspice on copies of the deck, working tree of 21 Dec). The kit's PSP model gives twelve one-finger devices of 10 um 24 % more gate capacitance than one device of 120 um with ng=12 (xm7 at typ, 85 against 68 fF of gate at 100 MHz), so the merged netlist also models the drawn transistors as the schematic does: ota_ugf at typ is 281 MHz on it and 256 MHz on Magic's netlist (loop deck). signoff/couvra_mdac.toml keeps Magic's own netlist for its loop row.
 
 ## Residue bench and set-up
 

@@ -7,7 +7,9 @@ couvra mdac loops in amplify, stage 1 and last stage, Tian probes at fb and cmc/
 * the sampling networks float while they hold, so the operating point needs a shunt on
 * every node, 10 Gohm, which leaves the loops alone from 1 kHz up
 * trapezoidal integration gave the same figures as gear in 20 % less time
-.option klu rshunt=1e10 itl1=1000 method=trap
+* a current tolerance of 100 pA, as in the whole-converter decks, because Magic's extraction at
+* ff_cold stopped with a time step too small on refp at 1 pA
+.option klu rshunt=1e10 itl1=1000 method=trap abstol=1e-10
 
 .control
 set num_threads=1

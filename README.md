@@ -12,28 +12,28 @@ REFP,REFN ──► LADDER ──► thresholds and common-mode taps      BIAS �
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet). Each comes from `signoff run signoff/couvra.toml` in the clean-clone CI run of commit b466073 (`.ci/run`), whose report (build/signoff/couvra/report.json) is the reference; `signoff sim signoff/couvra.toml BENCH --corner CORNER` reproduces any one of them.
+The first-stage MDAC is drawn (layout/couvra_mdac.py), and every bench of signoff/couvra.toml simulates its extraction in all six stages, with the fingers that Magic writes as separate devices merged back (tools/merge_fingers.py). The figures below come from `signoff run signoff/couvra.toml` in the clean-clone CI run of commit 23b2fb3 (`.ci/run`), on that extraction. That run did not end green: the whole converter stopped with a time step too small at ff_cold and in one mismatch sample, so those cells have no figure (doc/design_notes.md). The schematic of this design was not rerun bench by bench, so this table has no schematic column yet; the schematic runs made while designing are in doc/design_notes.md with the runs that made them. Bold figures miss their row.
 
-| Row | Limit | Result | Corners | Source |
-|---|---|---|---|---|
-| sndr_typ | 44 dB or more | 47.8 dB (SFDR 57.6 dB, ENOB 7.65) | typ | schematic, adc bench |
-| sndr | 41 dB or more | 47.8 dB (typ), 48.2 dB (ss_hot), 47.5 dB (ss_cold), 48.7 dB (ff_cold) | all four | schematic, adc bench |
-| sndr_mismatch | 44 dB or more, every sample | 49.3 and 47.6 dB, 2 fixed-seed samples | typ | schematic, adc bench with mismatch in every device |
-| power | 10 mW or less | 8.81 mW | typ | schematic, adc bench |
-| sndr_50msps (stretch) | 43 dB or more | 48.2 dB | typ | schematic, adc50 bench |
-| residue_error | 0.4 % or less | **0.507 % (typ), 0.452 % (ss_hot), 0.598 % (ss_cold), 0.630 % (ff_cold), missed** | all four | schematic, residue bench |
-| loop_phase_margin | 60 deg or more | 65.9 (typ), 63.2 (ss_hot), 64.9 (ss_cold), 64.7 (ff_cold) | all four | schematic, loop bench, worse of stage 1 and the last stage |
-| ota_gain | 60 dB or more | 64.3 (typ), 61.3 (ss_hot), 64.6 (ss_cold), 65.2 (ff_cold), at zero residue | all four | schematic, loop bench |
-| ota_ugf | 250 MHz or more | 296 (typ), **249.6 (ss_hot, missed)**, 257 (ss_cold), 346 (ff_cold) | all four | schematic, loop bench |
-| cm_phase_margin | 45 deg or more | 77.3 (typ), 72.6 (ss_hot), 69.0 (ss_cold), 82.6 (ff_cold) | all four | schematic, loop bench |
-| input_noise | 350 uV or less | 219 uV (typ), 255 uV (ss_hot), 222 uV (ss_cold), 211 uV (ff_cold), .noise estimate | all four | schematic, noise bench |
-| bias_startup | 2 us or less | 0.92 us (typ), 0.96 us (ss_hot), 0.99 us (ss_cold), 0.89 us (ff_cold) | all four | schematic, startup bench |
-| comparator_offset | within 40 mV, mean and 3 sigma | -15.3 to +20.9 mV (0 C) and -19.1 to +24.2 mV (100 C), mean and 3 sigma of 30 samples each | typ | schematic, offset bench with fixed-seed mismatch |
-| dnl, missing_codes, model_sndr, sfdr_nyquist, logic and flow rows | | not built yet | | |
+| Row | Limit | typ | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| sndr_typ, sndr | 44 dB at typ, 41 dB at every corner | 47.2 dB (SFDR 53.4, ENOB 7.55) | 48.0 dB | 47.6 dB | **no value** (time step too small) |
+| sndr_mismatch | 44 dB or more, every sample | 49.2 dB (sample 1), **no value** (sample 2) | | | |
+| power | 10 mW or less | 9.67 mW | | | |
+| residue_error | 0.4 % or less | 0.190 % | **0.554 %** | **1.60 %** | 0.097 % |
+| loop_phase_margin | 60 deg or more | 79.4 | 76.2 | 76.5 | 78.8 |
+| ota_gain | 60 dB or more, lowest over zero and both residue extremes | 62.3 dB | **57.3 dB** | 63.6 dB | 62.0 dB |
+| ota_ugf | 250 MHz or more | 306 | 254 | 253 | 363 |
+| cm_phase_margin | 45 deg or more | 76.4 | 70.4 | 66.4 | 82.2 |
+| input_noise | 350 uV or less, .noise estimate | 233 uV | 272 uV | 236 uV | 225 uV |
+| bias_startup | 2 us or less | 0.92 us | 0.96 us | 0.99 us | 0.89 us |
+| comparator_offset | within 40 mV, mean and 3 sigma | -14.7 to +21.7 mV (0 C), -15.5 to +28.2 mV (100 C), 30 samples each, at the measured common mode | | | |
+| sndr_50msps (stretch) | 43 dB or more | 47.8 dB | | | |
 
-The loop bench also checks its operating point: stage 1 ends amplify 3.9 (typ), 5.0 (ss_hot), 7.9 (ss_cold) and 1.8 mV (ff_cold) above k3, within its 10 mV check. It prints the lowest OTA gain over zero and both residue extremes (ota_gain_swing_db), which is under the 60 dB that the plan sets for it at ss_hot (51.2 dB), ff_cold (57.5 dB) and typ (59.6 dB), and 61.4 dB at ss_cold. Both planted faults are caught in the same run: the CMFB-sign fault gives 0 degrees of common-mode margin at every corner, because the common mode leaves the loop bench's check, and the start-up fault gives a 5 us run at ss_cold (1.33 to 1.77 us at the other corners, where leakage still starts the core). Every figure not met, with its reason, is on signoff/pending. The main spectrum is below (doc/adc_spectrum_typ.png, drawn by `python3 -m meas.plot` from the typical adc run of the same CI run).
+The loop bench prints beta beside its figures: 0.404 (typ), 0.416 (ss_hot and ss_cold) and 0.394 (ff_cold) on the extraction, whose summing nodes carry 96 to 99 fF of parasitic (noise bench). The residue bench prints, beside each error, the input before it and how far the residue moves in the last nanosecond before stage 2 samples (settle_mv: 0.83 mV at typ, 4.6 mV at ss_cold). The drawn MDAC's own configuration, signoff/couvra_mdac.toml, stopped in the same CI run with a time step too small in its loop run at ff_cold. With the loop deck's 100 pA current tolerance, `signoff run signoff/couvra_mdac.toml` on a clean clone of commit 489fa6d ended SIGNOFF PASS: DRC with no violation, LVS with 182 devices and 23 ports matched, 1720 fF of extracted wiring, an area of 27,728 um2, loop_phase_margin from 75.5 (ss_cold) to 78.4 degrees (typ) on Magic's own netlist, and the layout fault (a Cs unit on the Cf plate) caught by LVS. Every row not met, with its reason, is on signoff/pending. The spectrum below is the typical adc run of the same CI run (doc/adc_spectrum_typ.png, drawn by `python3 -m meas.plot` from that run's folder).
 
 ![Output spectrum at typ, 64 samples](doc/adc_spectrum_typ.png)
+
+![The drawn first-stage MDAC, 89 x 311 um](doc/couvra_mdac_layout.png)
 
 ## Ports
 
@@ -70,16 +70,15 @@ The project needs `signoff`, the project's sign-off command, which judges every 
 
 A whole-converter run is 64 samples of a -1 dBFS, 4.375 MHz sine after 10 settling cycles, about 1,340 PSP devices with the correction RTL under d_cosim. The 10-cycle probe at ss_cold took 3.3 CPU minutes including the operating point, which set the adc bench's limit at 60 minutes.
 
-Minutes of each run in the clean-clone CI run of commit b466073, from the run's deck to its last log line, one ngspice thread per run with all 8 cores busy (so about the CPU minutes of each):
+Minutes of each run in the clean-clone CI run of commit 23b2fb3, the first on the drawn MDAC's extraction, from the run's deck to its last log line. That machine also ran the drawn MDAC's own configuration at the same time and up to four other ngspice runs, so these are wall minutes with more runs than cores, not CPU minutes:
 
 | Bench | typ | ss_hot | ss_cold | ff_cold | Other points |
 |---|---|---|---|---|---|
-| adc | 15.6 | 16.1 | 17.6 | 15.9 | mismatch samples at typ: 16.3 and 16.2 |
-| adc50 | 12.6 | | | | typ only, run alone at the end |
-| residue | 8.0 | 7.6 | 8.2 | 7.3 | over the 5-minute aim (signoff/pending) |
-| loop | 2.7 | 2.6 | 3.1 | 2.5 | the CMFB-sign fault reruns it: 1.8 to 2.4 |
-| noise | 3.0 | 3.1 | 1.8 | 2.5 | |
+| adc | 27.7 | 28.6 | 32.3 | 23.8 (stopped) | mismatch samples at typ: 29.3 and 23.0 (stopped) |
+| residue | 18.8 | 18.2 | 16.4 | 16.2 | 10.1 CPU minutes at typ run alone; over the 5-minute aim (signoff/pending) |
+| loop | 4.6 | 4.8 | 8.7 | 6.4 | |
+| noise | 3.2 | 2.5 | 4.9 | 2.8 | |
 | startup | 0.02 | 0.02 | 0.02 | 0.02 | |
-| offset | | | | | 60 runs at typ (30 at 0 C, 30 at 100 C): 0.29 each on average, 17.2 in all |
+| offset | | | | | 60 runs at typ (30 at 0 C, 30 at 100 C): 0.57 each on average |
 
-That `.ci/run` took 36.0 minutes on the 8-core machine, within the 45 minutes allowed but over the 30 aimed at: `signoff run` spent 33.4 minutes on the benches and 2.4 minutes on the two faults. The long pole is the order of the rows: the stretch row sndr_50msps comes last in the locked limits, so the adc50 run starts only once every other run has started (at 20.8 minutes) and ends alone.
+On the schematic of the previous OTA (clean-clone CI run of commit b466073) the adc runs took 15.6 to 17.6 minutes, the residue runs 7.3 to 8.2 and `.ci/run` 36.0 minutes. The PMOS boost added 18 devices to each OTA (the residue bench at typ went from 7.0 to 9.6 CPU minutes on the schematic), and the extraction adds its capacitors; with Magic's netlist as written, one device a finger, the whole-converter runs had used 30 CPU minutes at 50 minutes of wall time without ending. The run of commit 23b2fb3 did not end within the 45 minutes allowed (signoff/pending, ci_time_aim).

@@ -14,6 +14,8 @@ Each entry is a failure met during design, with its cause and the fix.
 
 **Timestep too small in the whole-converter runs.** The clean-clone CI run of commit a2463f8 ended SIGNOFF FAIL: the adc bench's mismatch sample 1 stopped at 1.563 us with "timestep too small, cause unrecorded", so sndr_mismatch had no value. The same deck with `xmu=0.49` stopped at typ (0.888 us) and in sample 2 (0.538 us), and gear with xtrtol=20 stopped at ff_cold (0.263 us) and in sample 2 (1.188 us), while gear with xtrtol=7 had passed all of them in the CI run of commit 1b89cf3. Every stop fell 0.3 to 0.6 ns after the clock's falling edge. A rerun of the ff_cold case to 270 ns, saving every node, showed the last accepted step of 28 ps ending as p1e fell from 1.34 to 0.19 V in 60 ps, with the odd stages' and the flash's comparators resetting; the step was then cut eleven times without Newton converging, and ngspice named no node, as it does when a device's own convergence test fails. Newton iterations of 50 instead of 10 a point changed nothing, while a current tolerance (abstol) of 100 pA instead of 1 pA let the same case pass. The whole-converter decks now run gear with xtrtol=20 and abstol=1e-10; 100 pA for one phase moves a 400 fF plate by 6 uV.
 
+**Timestep too small on the extracted MDAC.** In the clean-clone CI run of commit 23b2fb3, the first with the drawn MDAC's extraction in all six stages, the adc bench stopped with "timestep too small, cause unrecorded" at ff_cold (1.425 us) and in mismatch sample 2 (1.326 us), under the options that had passed every run on the schematic (gear, xtrtol=20, abstol=1e-10), so sndr at ff_cold and sndr_mismatch had no value and the run ended SIGNOFF FAIL. The loop deck stopped the same way at ff_cold on Magic's own netlist in signoff/couvra_mdac.toml, on refp, and passes with a 100 pA current tolerance (commit 489fa6d: `signoff sim signoff/couvra_mdac.toml loop --corner ff_cold`, and `signoff run signoff/couvra_mdac.toml` on a clean clone, SIGNOFF PASS). For the adc bench the cause is not found yet; gear with xtrtol=7, which passed every run of an earlier CI, is being tried at ff_cold.
+
 ## MDAC and OTA
 
 **OTA gain of 40 dB at ss_hot.** The NMOS cascodes of this kit give gm·ro of only 10 to 15 at 0.2 V, and the short input pair loads the folding nodes. The NMOS cascodes now have gain boosters (PMOS level-shift followers into NMOS pairs), which lifts the common-mode gain to 61 to 66 dB over the corners.
@@ -88,7 +90,7 @@ Longer devices in the NMOS boosters left their gain at 23 dB and pushed their do
 
 ## Offset, noise and flash benches
 
-**Noise referred without the summing-node parasitic.** The sampling term was the noise of the voltage across Cs + Cf alone (118.8 uV at typ), but the charge held on each summing node is (Cs + Cf)(vb - vs) - Cp·vs, so the input sees the array voltage less Cp/(Cs + Cf) of the summing-node voltage (review case D6). The noise deck now runs .noise on the array voltage, on the summing-node voltage and on their difference, which gives their correlation, and takes Cp as the capacitance of each summing node at 10 MHz while sampling, driven apart by a pair of current probes, less eight times that of a lone cap_cmim unit measured the same way. meas.noise refers the terms, and tests/test_noise.py checks it against 2kT(Cs + Cf + Cp)/(Cs + Cf)² on an ideal network. Cp came out 96 to 98 fF per side at every corner, about 10 fF of it the top-plate switches' channels, which are gone once they open. The sampling term at typ rose from 118.8 to 147.9 uV and input_uv from 218.8 to 235.9 uV. Figures at each corner are in the README's results.
+**Noise referred without the summing-node parasitic.** The sampling term was the noise of the voltage across Cs + Cf alone (118.8 uV at typ), but the charge held on each summing node is (Cs + Cf)(vb - vs) - Cp·vs, so the input sees the array voltage less Cp/(Cs + Cf) of the summing-node voltage (review case D6). The noise deck now runs .noise on the array voltage, on the summing-node voltage and on their difference, which gives their correlation, and takes Cp as the capacitance of each summing node at 10 MHz while sampling, driven apart by a pair of current probes, less eight times that of a lone cap_cmim unit measured the same way. meas.noise refers the terms, and tests/test_noise.py checks it against 2kT(Cs + Cf + Cp)/(Cs + Cf)² on an ideal network. On the schematic of commit 80da599 (`signoff sim signoff/couvra.toml noise --corner CORNER`, each corner), Cp came out 96 to 98 fF per side, about 10 fF of it the top-plate switches' channels, which are gone once they open. The sampling term at typ rose from 118.8 to 147.9 uV and input_uv from 218.8 to 235.9 uV (271.3 uV at ss_hot, 236.1 uV at ss_cold, 229.6 uV at ff_cold).
 
 **Noise deck run time.** With three sampling runs instead of one the deck took 5.7 CPU minutes at typ. Each of its seven operating points failed 1,000 plain Newton iterations and both gmin-stepping methods before source stepping found it, about 50 s each. The deck now goes to source stepping after 100 iterations (`itl1=100 gminsteps=0`), which finds the same node voltages in 4 s, and the bench takes 0.8 to 1.9 CPU minutes a corner with unchanged figures (input_uv 235.867 uV at typ both ways).
 
@@ -100,14 +102,16 @@ Longer devices in the NMOS boosters left their gain at 23 dB and pushed their do
 
 **Residue corners, first CMFB.** With the first CMFB (refresh while sampling, ib-diode reference), the residue bench at each corner gave 0.450 % (typ), 0.577 % (ss_hot), 0.585 % (ff_cold) and 2.38 % (ss_cold). At ss_cold the input at -0.49 V gave an 11.9 mV error, because stage 1 runs out of output headroom at negative full scale. The same corner gives the 37.9 dB SNDR of the adc bench, with output errors of up to 6 LSB for inputs near negative full scale.
 
-**Flash thresholds for the model (review case D4).** benches/flash_threshold.sp, run once a corner outside CI by `signoff sim build/b/work.toml flash_threshold --corner CORNER`, where build/b/work.toml is a copy of signoff/couvra.toml with one more bench entry (name flash_threshold, that deck, 40 minutes). It ran on the working tree of 2026-12-21 with an intermediate edit of the OTA (spice/couvra_ota.sp at blob e070080), so it has to be repeated once the OTA is final. The figures are threshold errors at the stage 6 output, differential, against ±Vref/2 read from the ladder at each strobe and against 0. Each lies halfway between the highest residue that gave a low decision and the lowest that gave a high one, 4.1 mV apart for the outer comparators and 5.4 mV for the middle one.
+**Flash thresholds for the model (review case D4).** benches/flash_threshold.sp, run once a corner outside CI by `signoff sim build/b/work.toml flash_threshold --corner CORNER`, where build/b/work.toml is a copy of signoff/couvra.toml with one more bench entry (name flash_threshold, that deck, 40 minutes). It ran on the working tree of 2026-12-21 with the drawn MDAC and the OTA whose input pair is 61.6 um wide (spice/couvra_ota.sp at blob d280e01). The figures are threshold errors at the stage 6 output, differential, against ±Vref/2 read from the ladder at each strobe and against 0. Each lies halfway between the highest residue that gave a low decision and the lowest that gave a high one, 4.1 mV apart for the outer comparators and 5.4 mV for the middle one.
 
 | Corner | High, +Vref/2 (mV) | Middle, 0 (mV) | Low, -Vref/2 (mV) | Stage 6 output common mode from k3 (mV) | CPU minutes |
 |---|---|---|---|---|---|
-| typ | +47.3 | +0.16 | -47.2 | +0.22 | 8.3 |
-| ss_hot | +42.7 | +0.15 | -42.5 | -0.14 | 8.5 |
-| ss_cold | +59.7 | +0.16 | -59.4 | -0.37 | 9.3 |
-| ff_cold | +51.6 | +0.19 | -51.4 | +0.52 | 10.3 |
+| typ | +47.1 | -0.15 | -47.4 | -3.9 | 12.0 |
+| ss_hot | +46.6 | -0.12 | -46.8 | -4.7 | 11.9 |
+| ss_cold | +55.0 | -0.14 | -59.3 | -3.4 | 11.3 |
+| ff_cold | +51.4 | -0.16 | -51.6 | -4.2 | 11.0 |
+
+The same deck on the schematic MDAC with an earlier OTA (blob e070080) gave +47.3, +42.7, +59.7 and +51.6 mV for the high comparator at the same corners, within 5 mV of these.
 
 **Output common mode for the offset bench (review case D4).** `signoff sim signoff/couvra.toml loop --corner typ --at temp=0,27,100` on commit 6f783f7 (drawn MDAC). The offset bench takes the stage 1 values.
 

@@ -81,4 +81,4 @@ Minutes of each run in the clean-clone CI run of commit 23b2fb3, the first on th
 | startup | 0.02 | 0.02 | 0.02 | 0.02 | |
 | offset | | | | | 60 runs at typ (30 at 0 C, 30 at 100 C): 0.57 each on average |
 
-On the schematic of the previous OTA (clean-clone CI run of commit b466073) the adc runs took 15.6 to 17.6 minutes, the residue runs 7.3 to 8.2 and `.ci/run` 36.0 minutes. The PMOS boost added 18 devices to each OTA (the residue bench at typ went from 7.0 to 9.6 CPU minutes on the schematic), and the extraction adds its capacitors; with Magic's netlist as written, one device a finger, the whole-converter runs had used 30 CPU minutes at 50 minutes of wall time without ending. The run of commit 23b2fb3 did not end within the 45 minutes allowed (signoff/pending, ci_time_aim).
+On the schematic of the previous OTA (clean-clone CI run of commit b466073) the adc runs took 15.6 to 17.6 minutes, the residue runs 7.3 to 8.2 and `.ci/run` 36.0 minutes. The PMOS boost added 18 devices to each OTA (the residue bench at typ went from 7.0 to 9.6 CPU minutes on the schematic), and the extraction adds its capacitors; with Magic's netlist as written, one device a finger, the whole-converter runs had used 30 CPU minutes at 50 minutes of wall time without ending. `make test` of that run took 58.4 minutes, over the 45 minutes allowed (signoff/pending, ci_time_aim). Its two planted circuit faults were caught (faults: 2 of 2).

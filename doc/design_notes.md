@@ -14,7 +14,7 @@ Each entry is a failure met during design, with its cause and the fix.
 
 **Timestep too small in the whole-converter runs.** The clean-clone CI run of commit a2463f8 ended SIGNOFF FAIL: the adc bench's mismatch sample 1 stopped at 1.563 us with "timestep too small, cause unrecorded", so sndr_mismatch had no value. The same deck with `xmu=0.49` stopped at typ (0.888 us) and in sample 2 (0.538 us), and gear with xtrtol=20 stopped at ff_cold (0.263 us) and in sample 2 (1.188 us), while gear with xtrtol=7 had passed all of them in the CI run of commit 1b89cf3. Every stop fell 0.3 to 0.6 ns after the clock's falling edge. A rerun of the ff_cold case to 270 ns, saving every node, showed the last accepted step of 28 ps ending as p1e fell from 1.34 to 0.19 V in 60 ps, with the odd stages' and the flash's comparators resetting; the step was then cut eleven times without Newton converging, and ngspice named no node, as it does when a device's own convergence test fails. Newton iterations of 50 instead of 10 a point changed nothing, while a current tolerance (abstol) of 100 pA instead of 1 pA let the same case pass. The whole-converter decks now run gear with xtrtol=20 and abstol=1e-10; 100 pA for one phase moves a 400 fF plate by 6 uV.
 
-**Timestep too small on the extracted MDAC.** In the clean-clone CI run of commit 23b2fb3, the first with the drawn MDAC's extraction in all six stages, the adc bench stopped with "timestep too small, cause unrecorded" at ff_cold (1.425 us) and in mismatch sample 2 (1.326 us), under the options that had passed every run on the schematic (gear, xtrtol=20, abstol=1e-10), so sndr at ff_cold and sndr_mismatch had no value and the run ended SIGNOFF FAIL. The loop deck stopped the same way at ff_cold on Magic's own netlist in signoff/couvra_mdac.toml, on refp, and passes with a 100 pA current tolerance (commit 489fa6d: `signoff sim signoff/couvra_mdac.toml loop --corner ff_cold`, and `signoff run signoff/couvra_mdac.toml` on a clean clone, SIGNOFF PASS). For the adc bench the cause is not found yet; gear with xtrtol=7, which passed every run of an earlier CI, is being tried at ff_cold.
+**Timestep too small on the extracted MDAC.** In the clean-clone CI run of commit 23b2fb3, the first with the drawn MDAC's extraction in all six stages, the adc bench stopped with "timestep too small, cause unrecorded" at ff_cold (1.425 us) and in mismatch sample 2 (1.326 us), under the options that had passed every run on the schematic (gear, xtrtol=20, abstol=1e-10), so sndr at ff_cold and sndr_mismatch had no value and the run ended SIGNOFF FAIL. The loop deck stopped the same way at ff_cold on Magic's own netlist in signoff/couvra_mdac.toml, on refp, and passes with a 100 pA current tolerance (commit 489fa6d: `signoff sim signoff/couvra_mdac.toml loop --corner ff_cold`, and `signoff run signoff/couvra_mdac.toml` on a clean clone, SIGNOFF PASS). For the adc bench the cause is not found yet. A run at ff_cold with gear at xtrtol=7, which had passed every run of an earlier CI, was started outside the project tree and had not ended when this was written.
 
 ## MDAC and OTA
 

@@ -118,6 +118,11 @@ def test_document_table():
     assert "| bias_startup | corner | 2 us or less | 0.8928 | 0.9556 | pass: " in text
     assert "| residue | `signoff run x` | `python3 -m tools.crossings` | commit 0000000 | 2026-12-21 |" in text
     assert "| startup | `signoff run y` |" in text
+    assert "couvra_mdac is simulated from the extraction of its layout" in text
+
+
+def test_all_schematic_is_said():
+    assert crossings.netlist_text({"cell": []}) == "Every block is simulated from its schematic."
 
 
 def test_document_marks_a_missing_value():

@@ -184,6 +184,15 @@ def cell(row, values):
     return f"**{text}**" if any(outside(value, row) for value in values) else text
 
 
+def netlist_text(config):
+    """Which blocks are simulated from their drawn layout and which from the schematic."""
+    drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
+    if not drawn:
+        return "Every block is simulated from its schematic."
+    return (f"{', '.join(drawn)} is simulated from the extraction of its layout, as in {CONFIG}, "
+            "and every other block from its schematic.")
+
+
 def document(config, statuses, values, runs):
     """The text of doc/crossings.md, from the rows of config and one signoff run a bench."""
     corners = [corner["name"] for corner in config["corner"]]
@@ -229,7 +238,7 @@ def document(config, statuses, values, runs):
         "",
         "## Runs",
         "",
-        "Each bench has a signoff run of its own. Every figure is from the schematic. The status is signoff's, "
+        f"Each bench has a signoff run of its own. {netlist_text(config)} The status is signoff's, "
         "for the worst value of the row. signoff also lists the rows of signoff/pending under these "
         "configurations, which name no crossing row and are left out here.",
         "",

@@ -66,15 +66,20 @@ layout-png: build/gds/couvra_mdac.gds
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# both configurations at once, each with its own log: the converter's run ends on one long
-# whole-converter bench, which leaves most cores free for the drawn mdac's checks
+# both configurations at once, each with its own log. signoff starts its runs in the order of
+# the rows, which puts the 50 MS/s whole-converter run, the stretch row, last; with one run a
+# core it would start only when every short bench had ended. SIGNOFF_JOBS runs let the seven
+# whole-converter runs share the 8 cores from the start, one ngspice thread each, so the
+# converter's configuration ends when its CPU work does (README, Run time).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_JOBS ?= 24
 
 signoff: deps rtl layout extracted
 	mkdir -p build
 	status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  jobs=""; [ "$$config" = "$(CONFIG)" ] && jobs="-j $(SIGNOFF_JOBS)"; \
+	  $(SIGNOFF) run $$jobs $$config > build/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \
@@ -89,6 +94,15 @@ test: pytest signoff
 .PHONY: crossings
 crossings: deps layout extracted
 	$(PYTHON) -m tools.crossings
+
+# every row of signoff/couvra.toml on the schematic, outside CI, for the README's schematic
+# column: the same configuration without the drawn MDAC's [[cell]] entry, so that every bench
+# simulates spice/couvra_mdac.sp; its verdict is not a sign-off of the design
+.PHONY: schematic-results
+schematic-results: deps rtl
+	mkdir -p build
+	$(PYTHON) -c "import re,sys; t=open('$(CONFIG)').read(); t2=re.sub(r'\n\[\[cell\]\]\nname = \"couvra_mdac\"\n(?:[a-z]+ = [^\n]*\n)+', '\n', t); sys.exit('no [[cell]] entry of couvra_mdac') if t2 == t else open('build/couvra_schematic.toml', 'w').write('name = \"couvra\"\n' + t2)"
+	$(SIGNOFF) run -j $(SIGNOFF_JOBS) build/couvra_schematic.toml --only spec --out build/signoff/couvra_schematic > build/couvra_schematic.log 2>&1; tail -n 1 build/couvra_schematic.log
 
 clean:
 	rm -rf build

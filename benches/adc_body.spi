@@ -1,12 +1,15 @@
 * capacitor-only nodes (summing nodes in amplify) get a 1 Gohm path so the operating point exists
 .option rshunt=1e9
 
-* KLU halves the run time; the RTL's bridges would otherwise cut trtol to 1, and xtrtol=20
-* takes 43 % fewer CPU seconds than 7 on a 12-cycle probe at typ (126 against 220 s, gear)
-* with the same SNDR at typ (47.83 dB both ways)
-* abstol=1e-10: at 1e-12 some runs stopped with "timestep too small" as p1e fell (trapezoidal
-* and gear alike); 100 pA of current tolerance moves a 400 fF plate by 6 uV in a phase
-.option klu xtrtol=20 method=gear abstol=1e-10
+* KLU halves the run time; the RTL's bridges would otherwise cut trtol to 1.
+* Trapezoidal integration with xtrtol=7: on the extracted MDAC every one of the seven runs of
+* signoff/couvra.toml ended, in 12.4 to 16.4 CPU minutes, with SNDR within 0.2 dB of gear at typ
+* (47.39 against 47.23 dB), where gear took 21 minutes. Gear with xtrtol=20 stopped with
+* "timestep too small" at ff_cold and in mismatch sample 2; trapezoidal with xtrtol=20 stopped
+* at ss_cold and lost 1.0 dB at typ against xtrtol=7 (doc/design_notes.md).
+* abstol=1e-10: at 1e-12 runs stopped as p1e fell; 100 pA for a phase moves a 400 fF plate by
+* 6 uV. itl4=100 gives Newton 100 iterations a time point instead of 10.
+.option klu xtrtol=7 method=trap abstol=1e-10 itl4=100
 
 * record: fclk, samples, cycles and settle come from the including deck
 .param period={1/fclk}

@@ -14,7 +14,7 @@ Each entry is a failure met during design, with its cause and the fix.
 
 **Timestep too small in the whole-converter runs.** The clean-clone CI run of commit a2463f8 ended SIGNOFF FAIL: the adc bench's mismatch sample 1 stopped at 1.563 us with "timestep too small, cause unrecorded", so sndr_mismatch had no value. The same deck with `xmu=0.49` stopped at typ (0.888 us) and in sample 2 (0.538 us), and gear with xtrtol=20 stopped at ff_cold (0.263 us) and in sample 2 (1.188 us), while gear with xtrtol=7 had passed all of them in the CI run of commit 1b89cf3. Every stop fell 0.3 to 0.6 ns after the clock's falling edge. A rerun of the ff_cold case to 270 ns, saving every node, showed the last accepted step of 28 ps ending as p1e fell from 1.34 to 0.19 V in 60 ps, with the odd stages' and the flash's comparators resetting; the step was then cut eleven times without Newton converging, and ngspice named no node, as it does when a device's own convergence test fails. Newton iterations of 50 instead of 10 a point changed nothing, while a current tolerance (abstol) of 100 pA instead of 1 pA let the same case pass. The whole-converter decks now run gear with xtrtol=20 and abstol=1e-10; 100 pA for one phase moves a 400 fF plate by 6 uV.
 
-**Timestep too small on the extracted MDAC.** In the clean-clone CI run of commit 23b2fb3, the first with the drawn MDAC's extraction in all six stages, the adc bench stopped with "timestep too small, cause unrecorded" at ff_cold (1.425 us) and in mismatch sample 2 (1.326 us), under the options that had passed every run on the schematic (gear, xtrtol=20, abstol=1e-10), so sndr at ff_cold and sndr_mismatch had no value and the run ended SIGNOFF FAIL. The loop deck stopped the same way at ff_cold on Magic's own netlist in signoff/couvra_mdac.toml, on refp, and passes with a 100 pA current tolerance (commit 489fa6d: `signoff sim signoff/couvra_mdac.toml loop --corner ff_cold`, and `signoff run signoff/couvra_mdac.toml` on a clean clone, SIGNOFF PASS). For the adc bench the cause is not found yet. A run at ff_cold with gear at xtrtol=7, which had passed every run of an earlier CI, was started outside the project tree and had not ended when this was written.
+**Timestep too small on the extracted MDAC.** In the clean-clone CI run of commit 23b2fb3, the first with the drawn MDAC's extraction in all six stages, the adc bench stopped with "timestep too small, cause unrecorded" at ff_cold (1.425 us) and in mismatch sample 2 (1.326 us), under the options that had passed every run on the schematic (gear, xtrtol=20, abstol=1e-10), so sndr at ff_cold and sndr_mismatch had no value and the run ended SIGNOFF FAIL. The loop deck stopped the same way at ff_cold on Magic's own netlist in signoff/couvra_mdac.toml, on refp, and passes with a 100 pA current tolerance (commit 489fa6d). Copies of that CI run's adc decks were rerun under ngspice outside the project tree, one thread each, with only the options changed. Both stops recur at the same instant, so they are deterministic. A rerun of the ff_cold case saving the stage outputs, comparator outputs and phases shows the stop 0.36 ns after the clock's rising edge, as stage 1's early phase p2e falls, with no comparator or logic output moving. Newton iterations of 100 instead of 10 a point (itl4) did not help either case. Trapezoidal integration at xtrtol=20 passed both but stopped at ss_cold (1.038 us), and its SNDR was 46.26 dB at typ and 40.65 dB at ss_hot against 47.39 and 47.69 dB with trapezoidal integration at xtrtol=7 (47.23 dB with gear at typ), so xtrtol=20 is too coarse for it. Gear at xtrtol=7 passed ff_cold (48.88 dB) and sample 2, and took 21 CPU minutes at typ. Trapezoidal integration at xtrtol=7 passed all seven runs of the configuration (typ 47.39, ss_hot 47.69, ss_cold 47.56, ff_cold 48.54, samples 49.31 and 48.88, 50 MS/s 47.73 dB) in 12.4 to 16.4 CPU minutes each, with six to twelve other runs on the 8 cores, and the adc decks now run it, with itl4=100 as tested. Why Newton fails at that edge is not found; a run that stops still fails its row.
 
 ## MDAC and OTA
 
@@ -123,11 +123,11 @@ The same deck on the schematic MDAC with an earlier OTA (blob e070080) gave +47.
 
 ## Run time
 
-The 10-cycle probe of the whole converter at ss_cold took 3.3 CPU minutes, including an operating point of about 1 minute. The first full adc runs, on gear with xtrtol=7, took 20.6 to 21.2 CPU minutes at each corner; README, Run time, has the current minutes. The first loop bench took about 15 to 22 CPU minutes per corner, in three transients with stiff holds and ten ac sweeps. It now runs one transient of 10 cycles, all four Tian probes in two ac sweeps with the operating point kept between them (`option noopac`), KLU and trapezoidal integration (the same figures as gear in 20 % less time). Trapezoidal integration made the whole-converter runs 28 % shorter (16 instead of 22.5 minutes at typ and ss_cold, SNDR within 0.2 dB of gear), but it stopped some of them (see Whole converter, timestep too small). They now run gear with xtrtol=20, which on a 12-cycle probe at typ took 126 CPU s against 220 s with xtrtol=7 and 170 s with trapezoidal integration, and gave the same SNDR at typ as xtrtol=7 (47.83 dB, `signoff sim ... adc`). The noise deck checks the rppd noise over one decade instead of eight, and the offset search stops at 0.5 mV instead of 0.1 mV.
+The 10-cycle probe of the whole converter at ss_cold took 3.3 CPU minutes, including an operating point of about 1 minute. The first full adc runs, on gear with xtrtol=7, took 20.6 to 21.2 CPU minutes at each corner; README, Run time, has the current minutes. The first loop bench took about 15 to 22 CPU minutes per corner, in three transients with stiff holds and ten ac sweeps. It now runs one transient of 10 cycles, all four Tian probes in two ac sweeps with the operating point kept between them (`option noopac`), KLU and trapezoidal integration (the same figures as gear in 20 % less time). Trapezoidal integration made the whole-converter runs 28 % shorter (16 instead of 22.5 minutes at typ and ss_cold, SNDR within 0.2 dB of gear), but it stopped some of them (see Whole converter, timestep too small). They now run gear with xtrtol=20, which on a 12-cycle probe at typ took 126 CPU s against 220 s with xtrtol=7 and 170 s with trapezoidal integration, and gave the same SNDR at typ as xtrtol=7 (47.83 dB, `signoff sim ... adc`). On the extracted MDAC they run trapezoidal integration at xtrtol=7 (Whole converter, timestep too small on the extracted MDAC). The noise deck checks the rppd noise over one decade instead of eight, and the offset search stops at 0.5 mV instead of 0.1 mV.
 
 **Residue and noise benches shortened.** The residue bench at typ took 10 CPU minutes with gear at reltol 1e-4. Trapezoidal integration took 6.2 minutes and gave point errors within 0.04 mV of its own run at reltol 3e-5 (0.507 % and 0.502 %), while gear's point errors differed from those by up to 0.3 mV at 1e-4 and 0.14 mV at 2e-5, with a smaller worst error (0.447 % and 0.484 %): gear damps the residue's ringing after each step (review case D9). The bench now runs trapezoidal integration at 1e-4, so its figure rose with the accuracy, not with the circuit. The noise deck's transient only sets the held levels, and trapezoidal integration at the default reltol took 2.9 instead of 5.2 CPU minutes at typ with input_uv 218.812 against 218.807 uV, and the same figures to 0.02 uV at every corner (`signoff sim ... noise`). The residue bench is still over the 5-minute aim.
 
-**Extracted MDAC in the converter's benches.** Magic writes each finger of the drawn MDAC as a one-finger device, 547 against the schematic's 160 transistors. In the clean-clone CI run of commit 6f783f7 the whole-converter runs on that netlist had used 30 CPU minutes at 50 minutes of wall time without ending, against 16 minutes on the schematic, and the run was stopped. tools/merge_fingers.py merges parallel fingers back into one device with the summed width, ng set to the finger count and the junction areas and perimeters summed on each net, and keeps every capacitor, and signoff/couvra.toml simulates that netlist (`extracted`). The residue bench at typ then took 10.1 CPU minutes against 9.6 on the schematic, while Magic's own netlist had not finished at 11.5 (raw ngspice on copies of the deck, working tree of 21 Dec). The kit's PSP model gives twelve one-finger devices of 10 um 24 % more gate capacitance than one device of 120 um with ng=12 (xm7 at typ, 85 against 68 fF of gate at 100 MHz), so the merged netlist also models the drawn transistors as the schematic does: ota_ugf at typ is 281 MHz on it and 256 MHz on Magic's netlist (loop deck). signoff/couvra_mdac.toml keeps Magic's own netlist for its loop row.
+**Extracted MDAC in the converter's benches.** Magic writes each finger of the drawn MDAC as a one-finger device, 547 against the schematic's 160 transistors. In the clean-clone CI run of commit 6f783f7 the whole-converter runs on that netlist had used 30 CPU minutes at 50 minutes of wall time without ending, against 16 minutes on the schematic, and the run was stopped. tools/merge_fingers.py merges parallel fingers back into one device with the summed width, ng set to the finger count and the junction areas and perimeters summed on each net, and keeps every capacitor, and signoff/couvra.toml simulates that netlist (`extracted`). The residue bench at typ then took 10.1 CPU minutes against 9.6 on the schematic, while Magic's own netlist had not finished at 11.5 (raw ngspice on copies of the deck, working tree of 21 Dec). The kit's PSP model gives twelve one-finger devices of 10 um 24 % more gate capacitance than one device of 120 um with ng=12 (xm7 at typ, 85 against 68 fF of gate at 100 MHz), so the merged netlist also models the drawn transistors as the schematic does: ota_ugf at typ is 281 MHz on it and 256 MHz on Magic's netlist (loop deck). signoff/couvra_mdac.toml first kept Magic's own netlist for its loop row; its four loop runs then took 11 to 14 wall minutes each in the clean-clone CI run of commit 6f783f7, with more runs than cores, against 3.2 CPU minutes for the loop bench at typ on the merged netlist (raw ngspice on a copy of the deck), so it now simulates the merged netlist too.
 
 ## Residue bench and set-up
 

@@ -56,8 +56,12 @@ EXTRACTED := build/extracted/couvra_mdac_merged.spice
 
 extracted: $(EXTRACTED)
 
+# both configurations sign off on the merged netlist (their `extracted` key), so Magic's own
+# extraction comes from a copy of the drawn MDAC's configuration without that key
 $(EXTRACTED): build/gds/couvra_mdac.gds tools/merge_fingers.py
-	$(SIGNOFF) extract signoff/couvra_mdac.toml couvra_mdac
+	mkdir -p build
+	grep -v '^extracted = ' signoff/couvra_mdac.toml > build/couvra_mdac_extract.toml
+	$(SIGNOFF) extract build/couvra_mdac_extract.toml couvra_mdac
 	python3 -m tools.merge_fingers build/extracted/couvra_mdac.spice $@
 
 layout-png: build/gds/couvra_mdac.gds

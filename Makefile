@@ -110,3 +110,33 @@ schematic-results: deps rtl
 
 clean:
 	rm -rf build
+
+# doc/datasheet.md's tables and figures, from a run of signoff/couvra.toml (DATASHEET_RUN), the
+# schematic run of make schematic-results where it exists, and the power split, which runs its
+# own deck at typ through signoff sim whenever the deck or a netlist has changed
+DATASHEET_RUN ?= build/signoff/couvra
+POWER_RECORD := build/datasheet/power_split.json
+
+.PHONY: datasheet
+
+datasheet: deps $(POWER_RECORD)
+	$(PYTHON) -m tools.datasheet write --run $(DATASHEET_RUN)
+
+$(POWER_RECORD): benches/power_split.sp benches/bias_check.spi $(wildcard spice/*.sp) $(EXTRACTED) | deps
+	$(PYTHON) -m tools.datasheet power
+
+# the real-number model and the correction RTL around it, with ideal parameters; the model bench
+# compiles them again with each corner's parameter file, and simulates the drawn MDAC's extraction
+.PHONY: model
+
+model: deps rtl layout extracted build/model/couvra_model_tb.vvp
+
+build/model/couvra_model_tb.vvp: model/couvra_pipeline.sv model/couvra_model_tb.sv rtl/couvra_correction.sv
+	mkdir -p build/model
+	iverilog -g2012 -Wall -s couvra_model_tb -o $@ $^
+
+# the correction logic through the kit's stock OpenROAD flow, in build/flow
+.PHONY: flow
+
+flow:
+	flow/run.sh build/flow

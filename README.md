@@ -12,26 +12,40 @@ REFP,REFN ──► LADDER ──► thresholds and common-mode taps      BIAS �
 
 ## Results
 
-The first-stage MDAC is drawn (layout/couvra_mdac.py), and every bench of signoff/couvra.toml simulates its extraction in all six stages, with the fingers that Magic writes as separate devices merged back (tools/merge_fingers.py). The figures below come from `signoff run signoff/couvra.toml` in the clean-clone CI run of commit 23b2fb3 (`.ci/run`), on that extraction. That run did not end green: the whole converter stopped with a time step too small at ff_cold and in one mismatch sample, so those cells have no figure (doc/design_notes.md). The schematic of this design was not rerun bench by bench, so this table has no schematic column yet; the schematic runs made while designing are in doc/design_notes.md with the runs that made them. Bold figures miss their row.
+The first-stage MDAC is drawn (layout/couvra_mdac.py), and every bench of signoff/couvra.toml simulates its extraction in all six stages, with the fingers that Magic writes as separate devices merged back (tools/merge_fingers.py). The Extracted column below comes from `signoff run signoff/couvra.toml` in the clean-clone CI run of commit 7b74228 (`.ci/run`, which ended green: SIGNOFF OPEN for signoff/couvra.toml and SIGNOFF PASS for signoff/couvra_mdac.toml). The Schematic column comes from `make schematic-results` on a clean worktree of the same commit, which runs every row with spice/couvra_mdac.sp in place of the extraction. Every other block is simulated from its schematic in both. Bold figures miss their row, and every row not met is on signoff/pending with its reason. The full table, with the model's rows and the power split, is in the [datasheet](doc/datasheet.md).
+
+| Row | Limit | typ schematic | typ extracted | ss_hot schematic | ss_hot extracted | ss_cold schematic | ss_cold extracted | ff_cold schematic | ff_cold extracted |
+|---|---|---|---|---|---|---|---|---|---|
+| sndr_typ, sndr (dB) | 44 at typ, 41 everywhere | 47.06 | 47.39 | 47.79 | 47.69 | 47.65 | 47.56 | 48.59 | 48.54 |
+| sndr_mismatch (dB) | 44, every sample | **no value** (operating point not found) | 49.31, 48.88 (samples 1, 2) | | | | | | |
+| power (mW) | 10 | 9.63 | 9.67 | | | | | | |
+| residue_error (%) | 0.4 | 0.193 | 0.190 | **0.466** | **0.554** | **1.515** | **1.598** | 0.201 | 0.097 |
+| loop_phase_margin (deg) | 60 | 78.1 | 79.4 | 75.6 | 76.2 | 75.5 | 76.5 | 77.4 | 78.8 |
+| ota_gain (dB), lowest over zero and both residue extremes | 60 | 62.3 | 62.3 | **57.3** | **57.3** | 63.5 | 63.6 | 62.0 | 62.0 |
+| ota_ugf (MHz) | 250 | 300 | 306 | 250 | 254 | **248** | 253 | 356 | 363 |
+| cm_phase_margin (deg) | 45 | 81.2 | 76.4 | 74.6 | 70.4 | 68.0 | 66.4 | 86.6 | 82.2 |
+| input_noise (uV, .noise estimate) | 350 | 233 | 233 | 272 | 272 | 236 | 236 | 225 | 225 |
+| bias_startup (us) | 2 | 0.92 | 0.92 | 0.96 | 0.96 | 0.99 | 0.99 | 0.89 | 0.89 |
+| comparator_offset (mV, mean and 3 sigma, 30 samples) | within 40 | -14.7 to +21.7 at 0 C, -15.5 to +28.2 at 100 C (the comparator has no layout, so both columns are its schematic) | | | | | | | |
+| sndr_50msps (dB, stretch) | 43 | 47.57 | 47.73 | | | | | | |
+
+The extracted run printed SFDR 54.4 dB and ENOB 7.58 at typ, beta 0.404 (typ), 0.416 (ss_hot, ss_cold) and 0.394 (ff_cold) on the loop bench, a summing-node parasitic of 96 to 99 fF on the noise bench, and a residue still moving by 0.51 to 4.6 mV in the last nanosecond of amplify (settle_mv of the residue bench). In the schematic run both mismatch samples stopped in the operating point ("transient op failed, timestep too small"), which the extraction does not, so that cell has no figure; the cause is not found yet (signoff/pending). The drawn MDAC's own configuration, signoff/couvra_mdac.toml, ended SIGNOFF PASS in the same CI run: DRC with no violation, LVS matched, an area of 27,728 um2, loop_phase_margin on the extraction at every corner, and the layout fault caught. Both planted circuit faults of signoff/couvra.toml at that commit (startup_gate and cmfb_sign) were caught.
+
+The real-number model, the logic bench and the stock flow came after that CI run. Their figures, each from `signoff sim signoff/couvra.toml BENCH --corner C` on the working tree of 2026-12-21:
 
 | Row | Limit | typ | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| sndr_typ, sndr | 44 dB at typ, 41 dB at every corner | 47.2 dB (SFDR 53.4, ENOB 7.55) | 48.0 dB | 47.6 dB | **no value** (time step too small) |
-| sndr_mismatch | 44 dB or more, every sample | 49.2 dB (sample 1), **no value** (sample 2) | | | |
-| power | 10 mW or less | 9.67 mW | | | |
-| residue_error | 0.4 % or less | 0.190 % | **0.554 %** | **1.60 %** | 0.097 % |
-| loop_phase_margin | 60 deg or more | 79.4 | 76.2 | 76.5 | 78.8 |
-| ota_gain | 60 dB or more, lowest over zero and both residue extremes | 62.3 dB | **57.3 dB** | 63.6 dB | 62.0 dB |
-| ota_ugf | 250 MHz or more | 306 | 254 | 253 | 363 |
-| cm_phase_margin | 45 deg or more | 76.4 | 70.4 | 66.4 | 82.2 |
-| input_noise | 350 uV or less, .noise estimate | 233 uV | 272 uV | 236 uV | 225 uV |
-| bias_startup | 2 us or less | 0.92 us | 0.96 us | 0.99 us | 0.89 us |
-| comparator_offset | within 40 mV, mean and 3 sigma | -14.7 to +21.7 mV (0 C), -15.5 to +28.2 mV (100 C), 30 samples each, at the measured common mode | | | |
-| sndr_50msps (stretch) | 43 dB or more | 47.8 dB | | | |
+| dnl (LSB, model) | 0.8 | 0.070 | 0.317 | 0.294 | 0.083 |
+| missing_codes (model) | 0 | 0 | 0 | 0 | 0 |
+| model_sndr (dB, stretch) and model_agreement_db | within 1.5 dB of sndr_typ | 48.25, 0.86 dB from 47.39 | 48.84 | 48.31 | 48.15 |
+| sfdr_nyquist (dB, model, stretch) | 58 | 68.0 | 58.2 | **54.6** | 67.5 |
+| logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | |
+| flow_setup_slack, flow_hold_slack (ns, slow and fast corners, 5 % derate) | 0 | 5.70, 0.114 | | | |
+| flow_violations | 0 | 0 | | | |
 
-The loop bench prints beta beside its figures: 0.404 (typ), 0.416 (ss_hot and ss_cold) and 0.394 (ff_cold) on the extraction, whose summing nodes carry 96 to 99 fF of parasitic (noise bench). The residue bench prints, beside each error, the input before it and how far the residue moves in the last nanosecond before stage 2 samples (settle_mv: 0.83 mV at typ, 4.6 mV at ss_cold). The drawn MDAC's own configuration, signoff/couvra_mdac.toml, stopped in the same CI run with a time step too small in its loop run at ff_cold. With the loop deck's 100 pA current tolerance, `signoff run signoff/couvra_mdac.toml` on a clean clone of commit 489fa6d ended SIGNOFF PASS: DRC with no violation, LVS with 182 devices and 23 ports matched, 1720 fF of extracted wiring, an area of 27,728 um2, loop_phase_margin from 75.5 (ss_cold) to 78.4 degrees (typ) on Magic's own netlist, and the layout fault (a Cs unit on the Cf plate) caught by LVS. Every row not met, with its reason, is on signoff/pending. The spectrum below is the typical adc run of the same CI run (doc/adc_spectrum_typ.png, drawn by `python3 -m meas.plot` from that run's folder).
+The planted Cf fault (3 units instead of 4) gave dnl_lsb 1.40 at typ and 1.76 at ss_hot on a patched copy of the tree, and the stage-2-weight fault gave 7,494 failures on the logic bench.
 
-![Output spectrum at typ, 64 samples](doc/adc_spectrum_typ.png)
+![Output spectrum at typ, 64 samples](doc/datasheet_spectrum.png)
 
 ![The drawn first-stage MDAC, 89 x 311 um](doc/couvra_mdac_layout.png)
 
@@ -55,30 +69,37 @@ The loop bench prints beta beside its figures: 0.404 (typ), 0.416 (ss_hot and ss
 | rtl/ | correction logic and its d_cosim wrapper |
 | benches/ | ngspice testbenches, one per row group |
 | meas/ | measurement code used by the benches' post scripts |
-| tools/ | the crossing-corner runner behind `make crossings` |
+| model/ | real-number SystemVerilog model of the pipeline and its command bench |
+| tb/ | Icarus benches of the correction logic around the model, and its reset test |
+| flow/ | the correction logic's run through the stock OpenROAD flow and its timing script |
+| tools/ | finger merging of the extraction, the crossing-corner runner and the datasheet generator |
 | tests/ | pytest tests of the measurement code and of the RTL under d_cosim, planted faults |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | doc/ | design review, design notes, datasheet plots |
 
 ## Use
 
-`make adc` sets up the Python packages, builds the RTL and the drawn MDAC, and runs one whole-converter conversion at the typical corner with its two fixed-seed mismatch samples. It prints SNDR, SFDR, ENOB and power and writes build/adc_spectrum.png. `make test` is what CI runs: the same set-up, the measurement tests, then `signoff run` of both configurations at once, signoff/couvra.toml (every row of the specification) and signoff/couvra_mdac.toml (the drawn MDAC's DRC, LVS, extraction and its loop margin), each logged to build/NAME.log. `make layout` writes build/gds/couvra_mdac.gds, and `make crossings` runs the short benches at the crossing corners outside CI and writes doc/crossings.md.
+`make adc` sets up the Python packages, builds the RTL and the drawn MDAC, and runs one whole-converter conversion at the typical corner with its two fixed-seed mismatch samples. It prints SNDR, SFDR, ENOB and power and writes build/adc_spectrum.png. `make test` is what CI runs: the same set-up, the measurement tests, then `signoff run` of both configurations at once, signoff/couvra.toml (every row of the specification) and signoff/couvra_mdac.toml (the drawn MDAC's DRC, LVS, extraction and its loop margin), each logged to build/NAME.log. `make layout` writes build/gds/couvra_mdac.gds. Outside CI, `make crossings` runs the short benches at the crossing corners and writes doc/crossings.md, `make schematic-results` runs every row on the MDAC's schematic, `make flow` runs the correction logic through the stock OpenROAD flow, and `make datasheet` writes the tables and plots of doc/datasheet.md from a signoff run.
 
 The project needs `signoff`, the project's sign-off command, which judges every row of the specification over the corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on signoff/pending. It also needs ngspice 45 with d_cosim and Icarus Verilog (the `ivlng` bridge), the IHP SG13G2 PDK under $PDK_ROOT, KLayout with a Python that imports klayout.db (PYTHON_EXE), Magic and Netgen for signoff's DRC and LVS, Python 3 with venv, and GNU make. The make targets create build/venv, which sees the system's packages, and install numpy, pytest and matplotlib into it from requirements.txt, because Debian's Python refuses pip installs outside a venv. `.ci/run` installs make, patch, pip and venv with apt and checks for the rest.
 
 ## Run time
 
-A whole-converter run is 64 samples of a -1 dBFS, 4.375 MHz sine after 10 settling cycles, about 1,340 PSP devices with the correction RTL under d_cosim. The 10-cycle probe at ss_cold took 3.3 CPU minutes including the operating point, which set the adc bench's limit at 60 minutes.
+The clean-clone CI run of commit 7b74228 took 29.2 minutes for `make test` on 8 cores (1,752 s, set-up and tests included), with both configurations running at once and signoff/couvra.toml at 24 jobs (SIGNOFF_JOBS in the Makefile). signoff starts its runs in the order of the rows, which puts the 50 MS/s run last; with 24 jobs the seven whole-converter runs share the cores from the start, one ngspice thread each, instead of the longest waiting behind the short benches. The model, logic and flow benches and their two faults came after that run and add about 30 CPU minutes.
 
-Minutes of each run in the clean-clone CI run of commit 23b2fb3, the first on the drawn MDAC's extraction, from the run's deck to its last log line. That machine also ran the drawn MDAC's own configuration at the same time and up to four other ngspice runs, so these are wall minutes with more runs than cores, not CPU minutes:
+CPU minutes of each bench at each corner on the extracted MDAC, from raw ngspice on copies of that CI run's decks with `/usr/bin/time` (user time), one run at a time for the short benches and six or seven at once for the whole converter. The model, logic and flow benches were measured by their own `signoff sim` runs on the working tree of 2026-12-21.
 
 | Bench | typ | ss_hot | ss_cold | ff_cold | Other points |
 |---|---|---|---|---|---|
-| adc | 27.7 | 28.6 | 32.3 | 23.8 (stopped) | mismatch samples at typ: 29.3 and 23.0 (stopped) |
-| residue | 18.8 | 18.2 | 16.4 | 16.2 | 10.1 CPU minutes at typ run alone; over the 5-minute aim (signoff/pending) |
-| loop | 4.6 | 4.8 | 8.7 | 6.4 | |
-| noise | 3.2 | 2.5 | 4.9 | 2.8 | |
-| startup | 0.02 | 0.02 | 0.02 | 0.02 | |
-| offset | | | | | 60 runs at typ (30 at 0 C, 30 at 100 C): 0.57 each on average |
+| adc | 16.4 (twelve other runs at once) | 12.9 | 13.3 | 13.3 | mismatch samples at typ: 13.2 and 13.3 |
+| adc50 | 12.4 | | | | |
+| residue | 6.8 | 5.8 | 6.6 | 7.6 | over the 5 minutes allowed (signoff/pending) |
+| loop | 2.9 | 2.6 | 4.2 | 2.6 | also run by the cmfb_sign fault and by signoff/couvra_mdac.toml |
+| noise | 1.1 | 0.9 | 1.8 | 1.0 | |
+| startup | 0.02 | 0.02 | 0.01 | 0.01 | |
+| offset | | | | | 0.29 for each of its 60 mismatch runs (one measured) |
+| model | 2.3 to 2.5 | 2.6 | 3.5 | 3.2 | block runs and the model in Icarus; also run by the cf_three_units fault |
+| logic | 0.04, no corners | | | | |
+| flow | 2.5 to 2.9, no corners | | | | 1.7 to 1.9 wall minutes on two threads |
 
-On the schematic of the previous OTA (clean-clone CI run of commit b466073) the adc runs took 15.6 to 17.6 minutes, the residue runs 7.3 to 8.2 and `.ci/run` 36.0 minutes. The PMOS boost added 18 devices to each OTA (the residue bench at typ went from 7.0 to 9.6 CPU minutes on the schematic), and the extraction adds its capacitors; with Magic's netlist as written, one device a finger, the whole-converter runs had used 30 CPU minutes at 50 minutes of wall time without ending. `make test` of that run took 58.4 minutes, over the 45 minutes allowed (signoff/pending, ci_time_aim). Its two planted circuit faults were caught (faults: 2 of 2).
+A whole-converter run is 64 samples of a -1 dBFS, 4.375 MHz sine after 10 settling cycles, about 1,340 PSP devices with the correction RTL under d_cosim. On the schematic of the previous OTA (clean-clone CI run of commit b466073) the adc runs took 15.6 to 17.6 wall minutes and `.ci/run` 36.0 minutes. With Magic's netlist as written, one device a finger, the whole-converter runs had used 30 CPU minutes at 50 minutes of wall time without ending; the merged netlist and trapezoidal integration at xtrtol=7 brought them to the figures above (doc/design_notes.md).

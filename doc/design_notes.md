@@ -189,3 +189,97 @@ The figures below come from `signoff run` of a copy of the drawn MDAC's configur
 **Loop row not judged on the extraction.** With the comparator, clock generator, ladder, bias and load listed as cells without a layout, signoff reported the row as not measured on the layout. Only the MDAC is listed now, and the other blocks come into the loop deck as plain schematics through the simulator's include list.
 
 **Fault build refused.** The OTA gained a boosted pmos cascode while the script was written, and the script stops on a schematic device that it does not place, so the planted fault's rebuild failed. The new devices have rows and connections in the script now. A device added to the schematic always needs them, and a new size never does.
+
+## Correction logic
+
+The logic bench (`signoff sim signoff/couvra.toml logic`, tb/couvra_logic_tb.sv) runs four copies of the real-number model, each driving its own copy of the correction RTL in Icarus. Every copy compares DOUT with the floor of the input's position among the 256 codes, on the fifth rising edge after the falling edge on which stage 1 holds the sample. Each runs a ramp of 2,048 samples over ±0.5 V, an eighth of a code apart and never on a code edge, and a 1,024-sample sine of 13 cycles at 0.49 V. The copies differ only in their stage thresholds (tests/cases/logic_offsets_*.txt). Gain, DAC step, flash thresholds and noise stay ideal, so that every code has one right value.
+
+| Copy | Stage comparator offsets | Failed samples |
+|---|---|---|
+| ideal | none | 0 of 3,072 |
+| typical offsets | -38 to +40 mV, mixed | 0 of 3,072 |
+| edge offsets a | ±120 mV on every comparator, signs mixed within and between stages | 0 of 3,072 |
+| edge offsets b | the signs of edge offsets a reversed | 0 of 3,072 |
+
+The ideal copy also runs the worked case. The codes 01 from every stage and 10 from the flash, forced into the RTL, give 10000000. The model gives the same codes and 10000000 at +1/4 code, and flash 01 with 01111111 at -1/4 code. The reset test drives the RTL with unknown inputs, asserts rst_n with the clock running, changes to random inputs after every edge, releases rst_n between edges, and marks every DOUT bit that is x or z at any check from two cycles into reset to 16 cycles after release. The bench prints failures (failed samples and worked-case checks plus the marked bits) and unknown_outputs. On the working tree of 2026-12-21 both were 0, in 2.4 CPU s.
+
+Copies of the RTL and of the parameter files, each run with the same bench, show that the checks can fail.
+
+| Change | failures | unknown_outputs |
+|---|---|---|
+| stage 2 weighted as stage 3 (tests/faults/logic_stage2_weight.patch) | 7,494 | 0 |
+| one more register after the add | 5,016 | 8 |
+| flash code built from t2 in place of t0 | 9,228 | 0 |
+| dout, s5 or the third falling-edge register left out of the reset | 8 | 8 |
+| edge offsets a at ±124.9 mV | 0 | 0 |
+| edge offsets a at ±125.1 mV | 3 | 0 |
+| edge offsets a at ±130 mV | 135 | 0 |
+| edge offsets a at ±140 mV | 376 | 0 |
+
+Redundancy therefore absorbs stage offsets up to Vref/4, and the bench sees one 0.1 mV beyond it. The planted fault was run on a patched copy of the tree (`signoff sim signoff/couvra.toml logic` there), where logic_bench failed with 7,494 and `make -B rtl` still built the adc bench's co-simulation.
+
+**Parameter not handed on to the model.** Icarus 13 stops with "Unable to bind variable" when a module passes one of its own parameters to a string parameter of an instance, here the model's PARAM_FILE. The bench's top module sets each model's file with defparam.
+
+**Crash on a queue argument.** vvp stopped with a segmentation fault when a task took a queue of reals as its argument. The samples are now held in a queue of the bench module.
+
+**Zero input on the transition.** The model's comparators decide on "greater than", so exactly 0 V leaves the flash's middle comparator low and gives 01111111, one code below the worked case. Zero is DOUT's 127/128 transition, so the model's half of the worked case is run a quarter code either side of it.
+
+**Capture edge not seen.** A copy that took stage 6's codes on the rising edge instead of the falling one passed. The model's comparators switch on their strobe edge itself, so a register on that edge still reads the decision of the previous strobe, which is the one that the falling-edge register passes on. The falling-edge capture is a margin against the comparators' delay after their strobe, which the model leaves out, so this bench cannot check it.
+
+### Stock flow
+
+`make flow` (into build/flow) and the flow bench (`signoff sim signoff/couvra.toml flow`) run flow/run.sh. It takes rtl/couvra_correction.sv through the kit's stock ORFS flow for ihp-sg13g2 with Yosys' slang front end, 40 % core utilization, both Liberty corners (slow at 1.08 V and 125 C, fast at 1.32 V and -40 C) loaded for repair with a 0.1 ns hold margin, clock-tree clusters of 8 for the Liberty fanout limit, plain fillers and two threads. flow/constraint.sdc sets the 25 ns clock, the comparators' codes a quarter period after the edge that strobes them (falling for odd stages and the flash, rising for even stages), a quarter period on rst_n and dout, and a 5 % derate (0.95 early, 1.05 late). flow/slack.tcl then times the final database with its extracted parasitics at each corner alone, and meas.flow prints the worst of the two and the detailed route's violation count.
+
+| Result | Value |
+|---|---|
+| cells after synthesis | 104, of which 46 sg13g2_dfrbpq_1 |
+| die, core | 119.8 by 119.8 um, 84.5 by 83.2 um |
+| setup slack, slow, fast | 5.700 ns (rst_n recovery at the falling-edge registers), 6.046 ns |
+| hold slack, slow, fast | 0.270 ns, 0.114 ns (between two registers of stage 1's chain) |
+| detailed route violations | 0 (29 and 4 after the first two iterations) |
+| run time | 2.5 to 2.9 CPU minutes, 1.7 to 1.9 wall minutes |
+
+Five runs on the working tree of 2026-12-21 (flow/run.sh, `make flow` and the flow bench three times) gave these same slacks. The run times are those of four of them, taken under `nice -n 19` beside other jobs. Without the derate the worst slacks were 5.743 and 0.127 ns.
+
+## Model
+
+The real-number model (model/couvra_pipeline.sv) holds each stage's input when the stage's sampling phase ends, decides against the stage's two thresholds, and forms the residue gain·Vin - D·Vdac + Vos for the decision D = hi + lo - 1, with the stage's sampled noise added to the held input from a seeded normal generator. Stages 1, 3 and 5 and the flash act as CLK falls and stages 2, 4 and 6 as it rises, so the unchanged correction RTL gives DOUT with the latency of the transistor converter. The hi and lo comparators and the DAC select gates of the transistor stage give the same D. The model bench (`signoff sim signoff/couvra.toml model --corner CORNER`, model/bench.py) measures the parameters at the corner and then runs the model with the RTL in Icarus.
+
+| Parameters | Block run at the corner |
+|---|---|
+| gain, Vdac, Vos for each decision | stage 1 with stage 2 and a sampling network as load (benches/model_residue.sp), nine inputs after four cycles at zero, three for each decision, read as the residue bench reads them, a line fitted for each decision; Vos is the line's value at zero for D = 0 and is shared, so the other lines give the DAC steps; all six stages get these values |
+| thresholds of the 15 comparators | each comparator alone in its converter position (benches/model_comparators.sp), stage 1 at the 0.6 V input common mode, stages 2 to 6 and the flash at the output common mode of the residue run, all fifteen bisected at once to 0.25 mV; once with nominal devices and once with the kit's MOS mismatch sections and the header's fixed seed, whose thresholds go into the model |
+| sampled noise | top-plate kT/C, 2kT(Cs + Cf + Cp)/(Cs + Cf)^2, with the array from its units (unit capacitance from a charged unit in the threshold deck) and Cp from the netlist's capacitors on the summing node; an estimate that leaves out the devices' own capacitance |
+
+The model then runs a 2^16-sample sine 3 % over full scale for the histogram, whose DNL is referred to the sine's code density (meas/histogram.py), the adc bench's 64-sample record (7 cycles, -1 dBFS, 40 MS/s) for SNDR, and 2047 cycles in 4096 samples (19.99 MHz) for SFDR. Each command below ran on the working tree of 2026-12-21.
+
+| Figure | typ | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| dnl_lsb | 0.070 | 0.317 | 0.294 | 0.083 |
+| missing_codes | 0 | 0 | 0 | 0 |
+| sndr_db | 48.25 | 48.84 | 48.31 | 48.15 |
+| sfdr_db | 68.05 | 58.21 | 54.62 | 67.54 |
+| gain for D = -1, 0, +1 | 1.9983, 2.0006, 1.9977 | 1.9913, 1.9944, 1.9910 | 1.9872, 1.9979, 1.9836 | 1.9984, 1.9995, 1.9983 |
+| Vdac for D = -1, +1 (V) | 0.49865, 0.49842 | 0.49700, 0.49692 | 0.49604, 0.49552 | 0.49849, 0.49834 |
+| Vos (mV) | -0.106 | -0.092 | -0.138 | -0.106 |
+| output common mode (V) | 0.5377 | 0.5460 | 0.5568 | 0.5334 |
+| nominal thresholds, stage 1, stages 2 to 6, flash (mV) | ±127.4, ±123.4, ±253.6 | ±126.4, ±117.6, ±240.6 | ±126.4, ±105.9, ±220.6 | ±128.1, ±126.9, ±261.6 |
+| offsets of the 15 comparators, seed 1 (mV) | -15.5 to +16.3 | -17.3 to +15.8 | -15.3 to +14.0 | -15.3 to +16.5 |
+| sampled noise estimate (uV rms) | 149.5 | 158.6 | 135.7 | 150.8 |
+| CPU minutes | 2.49 | 2.64 | 3.51 | 3.24 |
+
+The CPU minutes include the Icarus runs and were taken with other simulations on the machine, and the residue run takes three quarters of them. At ss_cold the output common mode sits 19 mV above k3, the stage thresholds fall to ±105.9 mV (design review D4), and SFDR falls to 54.6 dB, under the 58 dB stretch row, with the largest gain errors of the four corners.
+
+The Cf fault (tests/faults/cf_three_units.patch) was run on a patched copy of the tree after `make deps rtl layout extracted` there. Its extraction has 3 of the 8 units of each summing node on the feedback plate. The fitted gain was 2.661 to 2.665 at typ and 2.646 to 2.655 at ss_hot, and dnl_lsb read 1.404 at typ and 1.758 at ss_hot (SNDR 19.8 and 19.7 dB), so the row fails. The gain error makes the transfer non-monotonic rather than skip codes, so missing_codes stays 0.
+
+**Parameter file in Icarus.** Icarus 13 cannot pass a module's parameter on to the model's string parameter PARAM_FILE. The bench compiles the model once a corner with the file's path as a macro literal.
+
+**Clock that drifted.** The first Icarus bench shortened every cycle by 1 ps, because it took the input's 1 ps lead off twice. After 2^16 samples the sampling instants were 65 ns late, and 54,793 of 65,536 codes of the ideal model differed from the ideal quantizer. Now every code matches, and a test compares the model with its own equations for unequal parameters.
+
+**Redirected comparison.** In the threshold deck `let up = decision > level` wrote a file named level, because ngspice's control language reads > as a redirection outside an if. The deck uses gt and lt.
+
+**Compose and negative values.** `compose ideal values 0.125 -0.125 ...` gave 8 values instead of 15, because compose reads a minus sign after a value as a subtraction. The ideal thresholds are set one element at a time.
+
+**Threshold search time.** With two strobes at 40 MHz (41 ns a run) the nominal deck took 56 CPU s at typ. One strobe from the reset state of the operating point (5.5 ns a run) takes 18 s. Its thresholds lie within 1.25 mV of those of the two-strobe search.
+
+**Operating point at ss_hot.** The residue run at ss_hot reports a singular matrix at node p2 in its first operating point and then solves it by gmin stepping. The bench first counted that warning as a failure. It now fails on errors, a time step too small or an aborted run, and the fits fail on a run that ends early.

@@ -12,7 +12,7 @@ REFP,REFN ──► LADDER ──► thresholds and common-mode taps      BIAS �
 
 ## Results
 
-The first-stage MDAC is drawn (layout/couvra_mdac.py), and every bench of signoff/couvra.toml simulates its extraction in all six stages, with the fingers that Magic writes as separate devices merged back (tools/merge_fingers.py). The Extracted column below comes from `signoff run signoff/couvra.toml` in the clean-clone CI run of commit 7b74228 (`.ci/run`, which ended green: SIGNOFF OPEN for signoff/couvra.toml and SIGNOFF PASS for signoff/couvra_mdac.toml). The Schematic column comes from `make schematic-results` on a clean worktree of the same commit, which runs every row with spice/couvra_mdac.sp in place of the extraction. Every other block is simulated from its schematic in both. Bold figures miss their row, and every row not met is on signoff/pending with its reason. The full table, with the model's rows and the power split, is in the [datasheet](doc/datasheet.md).
+The first-stage MDAC is drawn (layout/couvra_mdac.py), and every bench of signoff/couvra.toml simulates its extraction in all six stages, with the fingers that Magic writes as separate devices merged back (tools/merge_fingers.py). The Extracted column below comes from `signoff run signoff/couvra.toml` in the clean-clone CI run of commit d9e60d7 (`.ci/run`, which ended green: SIGNOFF OPEN for signoff/couvra.toml and SIGNOFF PASS for signoff/couvra_mdac.toml); the CI run of commit 7b74228 gave the same transistor figures. The Schematic column comes from `make schematic-results` on a clean worktree of commit 7b74228 (circuits and transistor benches unchanged in d9e60d7), which runs every row with spice/couvra_mdac.sp in place of the extraction. Every other block is simulated from its schematic in both. Bold figures miss their row, and every row not met is on signoff/pending with its reason. The full table, with the model's rows and the power split, is in the [datasheet](doc/datasheet.md).
 
 | Row | Limit | typ schematic | typ extracted | ss_hot schematic | ss_hot extracted | ss_cold schematic | ss_cold extracted | ff_cold schematic | ff_cold extracted |
 |---|---|---|---|---|---|---|---|---|---|
@@ -29,21 +29,21 @@ The first-stage MDAC is drawn (layout/couvra_mdac.py), and every bench of signof
 | comparator_offset (mV, mean and 3 sigma, 30 samples) | within 40 | -14.7 to +21.7 at 0 C, -15.5 to +28.2 at 100 C (the comparator has no layout, so both columns are its schematic) | | | | | | | |
 | sndr_50msps (dB, stretch) | 43 | 47.57 | 47.73 | | | | | | |
 
-The extracted run printed SFDR 54.4 dB and ENOB 7.58 at typ, beta 0.404 (typ), 0.416 (ss_hot, ss_cold) and 0.394 (ff_cold) on the loop bench, a summing-node parasitic of 96 to 99 fF on the noise bench, and a residue still moving by 0.51 to 4.6 mV in the last nanosecond of amplify (settle_mv of the residue bench). In the schematic run both mismatch samples stopped in the operating point ("transient op failed, timestep too small"), which the extraction does not, so that cell has no figure; the cause is not found yet (signoff/pending). The drawn MDAC's own configuration, signoff/couvra_mdac.toml, ended SIGNOFF PASS in the same CI run: DRC with no violation, LVS matched, an area of 27,728 um2, loop_phase_margin on the extraction at every corner, and the layout fault caught. Both planted circuit faults of signoff/couvra.toml at that commit (startup_gate and cmfb_sign) were caught.
+The extracted run printed SFDR 54.4 dB and ENOB 7.58 at typ, beta 0.404 (typ), 0.416 (ss_hot, ss_cold) and 0.394 (ff_cold) on the loop bench, a summing-node parasitic of 96 to 99 fF on the noise bench, and a residue still moving by 0.51 to 4.6 mV in the last nanosecond of amplify (settle_mv of the residue bench). In the schematic run both mismatch samples stopped in the operating point ("transient op failed, timestep too small"), which the extraction does not, so that cell has no figure; the cause is not found yet (signoff/pending). The drawn MDAC's own configuration, signoff/couvra_mdac.toml, ended SIGNOFF PASS in the same CI run: DRC with no violation, LVS matched, an area of 27,728 um2, loop_phase_margin on the extraction at every corner, and the layout fault caught. All four planted faults of signoff/couvra.toml were caught in that run: startup_gate (bias_startup), cmfb_sign (cm_phase_margin), cf_three_units (dnl, through the model) and logic_stage2_weight (logic_bench).
 
-The real-number model, the logic bench and the stock flow came after that CI run. Their figures, each from `signoff sim signoff/couvra.toml BENCH --corner C` on the working tree of 2026-12-21:
+The rows of the real-number model, the logic bench and the stock flow, from the same CI run:
 
 | Row | Limit | typ | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | dnl (LSB, model) | 0.8 | 0.070 | 0.317 | 0.294 | 0.083 |
 | missing_codes (model) | 0 | 0 | 0 | 0 | 0 |
-| model_sndr (dB, stretch) and model_agreement_db | within 1.5 dB of sndr_typ | 48.25, 0.86 dB from 47.39 | 48.84 | 48.31 | 48.15 |
+| model_sndr (dB, stretch) and model_agreement_db | within 1.5 dB of sndr_typ | 48.25, 0.86 dB from 47.39 | | | |
 | sfdr_nyquist (dB, model, stretch) | 58 | 68.0 | 58.2 | **54.6** | 67.5 |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | |
 | flow_setup_slack, flow_hold_slack (ns, slow and fast corners, 5 % derate) | 0 | 5.70, 0.114 | | | |
 | flow_violations | 0 | 0 | | | |
 
-The planted Cf fault (3 units instead of 4) gave dnl_lsb 1.40 at typ and 1.76 at ss_hot on a patched copy of the tree, and the stage-2-weight fault gave 7,494 failures on the logic bench.
+The model's SNDR at the other corners, printed by the same runs, was 48.84 (ss_hot), 48.31 (ss_cold) and 48.15 dB (ff_cold). Outside CI, the planted Cf fault gave dnl_lsb 1.40 at typ and 1.76 at ss_hot on a patched copy of the tree (`signoff sim ... model`), and the stage-2-weight fault 7,494 failures on the logic bench.
 
 ![Output spectrum at typ, 64 samples](doc/datasheet_spectrum.png)
 
@@ -85,9 +85,9 @@ The project needs `signoff`, the project's sign-off command, which judges every 
 
 ## Run time
 
-The clean-clone CI run of commit 7b74228 took 29.2 minutes for `make test` on 8 cores (1,752 s, set-up and tests included), with both configurations running at once and signoff/couvra.toml at 24 jobs (SIGNOFF_JOBS in the Makefile). signoff starts its runs in the order of the rows, which puts the 50 MS/s run last; with 24 jobs the seven whole-converter runs share the cores from the start, one ngspice thread each, instead of the longest waiting behind the short benches. The model, logic and flow benches and their two faults came after that run and add about 30 CPU minutes.
+The clean-clone CI run of commit d9e60d7 took 28.3 minutes for `make test` on 8 cores (1,700 s, set-up and tests included; 29.2 minutes for commit 7b74228, which had no model, logic or flow bench), with both configurations running at once and signoff/couvra.toml at 24 jobs (SIGNOFF_JOBS in the Makefile). signoff starts its runs in the order of the rows, which puts the 50 MS/s run last; with 24 jobs the seven whole-converter runs share the cores from the start, one ngspice thread each, instead of the longest waiting behind the short benches.
 
-CPU minutes of each bench at each corner on the extracted MDAC, from raw ngspice on copies of that CI run's decks with `/usr/bin/time` (user time), one run at a time for the short benches and six or seven at once for the whole converter. The model, logic and flow benches were measured by their own `signoff sim` runs on the working tree of 2026-12-21.
+CPU minutes of each bench at each corner on the extracted MDAC, from raw ngspice on copies of the decks of the CI run of commit 7b74228 with `/usr/bin/time` (user time), one run at a time for the short benches and six or seven at once for the whole converter. The model, logic and flow benches were measured by their own `signoff sim` runs on the working tree of 2026-12-21.
 
 | Bench | typ | ss_hot | ss_cold | ff_cold | Other points |
 |---|---|---|---|---|---|

@@ -3,15 +3,23 @@
     $PYTHON_EXE layout/couvra_mdac.py [OUTPUT.gds]
 """
 
+import atexit
 import os
 import re
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[0:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes and deletes its preprocessed modules under fixed names in the
+# temporary folder, so two builds at once (planted faults run side by side) need a folder each.
+tempfile.tempdir = tempfile.mkdtemp(prefix="couvra_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev

@@ -190,6 +190,8 @@ The figures below come from `signoff run` of a copy of the drawn MDAC's configur
 
 **Fault build refused.** The OTA gained a boosted pmos cascode while the script was written, and the script stops on a schematic device that it does not place, so the planted fault's rebuild failed. The new devices have rows and connections in the script now. A device added to the schematic always needs them, and a new size never does.
 
+**Two layout builds at once.** In the clean-clone CI run of commit 9dad2cf the cmfb_sign fault's build stopped in the kit's PCell library with "No such file or directory: '/tmp/bondpad_code_pre.py'", so the fault counted as not caught and the run ended SIGNOFF FAIL. The cf_three_units fault rebuilt the layout at the same moment, and the library writes and deletes its preprocessed modules under fixed names in the temporary folder. The script now gives each run a temporary folder of its own; three runs started together then wrote the same 182-device cell.
+
 ## Correction logic
 
 The logic bench (`signoff sim signoff/couvra.toml logic`, tb/couvra_logic_tb.sv) runs four copies of the real-number model, each driving its own copy of the correction RTL in Icarus. Every copy compares DOUT with the floor of the input's position among the 256 codes, on the fifth rising edge after the falling edge on which stage 1 holds the sample. Each runs a ramp of 2,048 samples over ±0.5 V, an eighth of a code apart and never on a code edge, and a 1,024-sample sine of 13 cycles at 0.49 V. The copies differ only in their stage thresholds (tests/cases/logic_offsets_*.txt). Gain, DAC step, flash thresholds and noise stay ideal, so that every code has one right value.

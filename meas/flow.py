@@ -5,18 +5,14 @@ import json
 import math
 import sys
 
-from .wrdata import MeasurementError
+from .wrdata import MeasurementError, read_text
 
 CORNERS = ("slow", "fast")
 
 
 def corner_slacks(path):
     """Setup and hold slack in ns for each corner, from the lines 'slack CORNER SETUP HOLD' of the timing log."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
+    lines = read_text(path).splitlines()
     slacks = {}
     for number, line in enumerate(lines, 1):
         fields = line.split()

@@ -2,16 +2,12 @@
 
 import numpy as np
 
-from .wrdata import MeasurementError
+from .wrdata import MeasurementError, read_text
 
 
 def read_codes(path, bits=8):
     """Output codes, one integer a line."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
+    text = read_text(path)
     codes = []
     for number, line in enumerate(text.splitlines(), 1):
         field = line.strip()

@@ -5,7 +5,7 @@ import math
 import os
 import sys
 
-from .wrdata import MeasurementError
+from .wrdata import MeasurementError, read_text
 
 BOLTZMANN = 1.380649e-23
 STAGE_GAIN = 2
@@ -28,11 +28,7 @@ TERMS = {
 
 def read_terms(path):
     """The bench's terms as a dict, one 'name value' pair a line, every name of TERMS exactly once."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
+    text = read_text(path)
     terms = {}
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()

@@ -7,16 +7,21 @@ class MeasurementError(Exception):
     pass
 
 
+def read_text(path):
+    """The whole text of a file, or a MeasurementError naming it."""
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+
+
 def read_columns(path, columns):
     """Return the rows of a wrdata file as an array of `columns` columns.
 
     wrdata writes a scale column before every vector, so a file of k vectors has 2k columns.
     """
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
+    text = read_text(path)
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()

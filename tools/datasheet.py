@@ -481,7 +481,6 @@ def draw_loop(path_in, path_out):
     top.set_ylabel("loop gain (dB)")
     top.set_title(f"phase margin {phase_margin:.1f} deg at {crossing / 1e6:.0f} MHz", fontsize=9)
     bottom.semilogx(frequency, margin.unwrapped_phase(loop))
-    bottom.axvline(crossing, color="k", lw=0.8, ls=":")
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
     for axis in (top, bottom):

@@ -79,7 +79,7 @@ The model's SNDR at the other corners, printed by the same runs, was 48.84 (ss_h
 
 ## Use
 
-`make adc` sets up the Python packages, builds the RTL and the drawn MDAC, and runs one whole-converter conversion at the typical corner with its two fixed-seed mismatch samples. It prints SNDR, SFDR, ENOB and power and writes build/adc_spectrum.png. `make test` is what CI runs: the same set-up, the measurement tests, then `signoff run` of both configurations at once, signoff/couvra.toml (every row of the specification) and signoff/couvra_mdac.toml (the drawn MDAC's DRC, LVS, extraction and its loop margin), each logged to build/NAME.log. `make layout` writes build/gds/couvra_mdac.gds. Outside CI, `make crossings` runs the short benches at the crossing corners and writes doc/crossings.md, `make schematic-results` runs every row on the MDAC's schematic, `make flow` runs the correction logic through the stock OpenROAD flow, and `make datasheet` writes the tables and plots of doc/datasheet.md from a signoff run.
+`make adc` sets up the Python packages, builds the RTL and the drawn MDAC, and runs one whole-converter conversion at the typical corner with its two fixed-seed mismatch samples. It prints SNDR, SFDR, ENOB and power and writes build/adc_spectrum.png. `make test` is what CI runs: the same set-up, the measurement tests, then `signoff run` of both configurations at once, signoff/couvra.toml (every row of the specification) and signoff/couvra_mdac.toml (the drawn MDAC's DRC, LVS, extraction and its loop margin), each logged to build/NAME.log. `make layout` writes build/gds/couvra_mdac.gds. Outside CI, `make crossings` runs the short benches at the crossing corners and writes doc/crossings.md, `make schematic-results` runs every row on the MDAC's schematic, `make flow` runs the correction logic through the stock OpenROAD flow, `make comparator-time` prints the comparator's decision time at 1 mV overdrive at the four corners (benches/comparator_time.sp, whose measurement has known-answer tests in tests/test_comparator_time.py), and `make datasheet` writes the tables and plots of doc/datasheet.md from a signoff run.
 
 The project needs `signoff`, the project's sign-off command, which judges every row of the specification over the corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on signoff/pending. It also needs ngspice 45 with d_cosim and Icarus Verilog (the `ivlng` bridge), the IHP SG13G2 PDK under $PDK_ROOT, KLayout with a Python that imports klayout.db (PYTHON_EXE), Magic and Netgen for signoff's DRC and LVS, Python 3 with venv, and GNU make. The make targets create build/venv, which sees the system's packages, and install numpy, pytest and matplotlib into it from requirements.txt, because Debian's Python refuses pip installs outside a venv. `.ci/run` installs make, patch, pip and venv with apt and checks for the rest.
 

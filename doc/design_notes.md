@@ -68,7 +68,7 @@ Longer devices in the NMOS boosters left their gain at 23 dB and pushed their do
 
 **Alternating decisions.** A q pull-up gated straight from a latch output formed its channel during the common-mode dip, and its capacitance then depended on q. It is now driven through two inverters, and the time bench repeats decisions and checks the held state.
 
-**Slow latch at ss_cold.** L = 0.13 um latch NMOS were very slow at ss_cold (reverse short-channel effect) and were moved to L = 0.25 um. The decision time at 1 mV overdrive is still 0.633 ns at ss_cold and 0.580 ns at ss_hot against the 0.5 ns budget.
+**Slow latch at ss_cold.** L = 0.13 um latch NMOS were very slow at ss_cold (reverse short-channel effect) and were moved to L = 0.25 um. The decision time at 1 mV overdrive is still 0.633 ns at ss_cold and 0.580 ns at ss_hot against the 0.5 ns budget (0.355 ns at typ, 0.239 ns at ff_cold; `make comparator-time` on the working tree of 2026-12-21 on commit 8789b69).
 
 **Ladder kickback.** With 1 pF per tap and 15 comparators the error before a strobe was 3.4 mV. 8 pF per tap brings it to 1.0 mV at most (k5).
 

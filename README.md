@@ -45,6 +45,8 @@ The rows of the real-number model, the logic bench and the stock flow, from the 
 
 The model's SNDR at the other corners, printed by the same runs, was 48.84 (ss_hot), 48.31 (ss_cold) and 48.15 dB (ff_cold). Outside CI, the planted Cf fault gave dnl_lsb 1.40 at typ and 1.76 at ss_hot on a patched copy of the tree (`signoff sim ... model`), and the stage-2-weight fault 7,494 failures on the logic bench.
 
+At the crossing corners that the specification's ranges allow beyond the locked four (sf, fs, ff at 1.08 V and 100 C, ss at 1.32 V and 0 C, ss_hot with best-case and ff_cold with worst-case passives), the residue, loop, offset and startup benches on the extracted MDAC gave the [crossing results](doc/crossings.md) (`make crossings`, commit 9dad2cf, whose circuits and benches are those of this head): residue_error misses at ff_hot_1v08 (0.502 %) and ss_hot_bcs (0.443 %), and ota_gain at ff_hot_1v08 (49.7 dB) and ss_hot_bcs (55.7 dB), both on signoff/pending; loop_phase_margin (74.6 deg or more), ota_ugf (297 MHz or more), cm_phase_margin, bias_startup and comparator_offset (3 sigma within -21.6 to +35.9 mV) hold at all six.
+
 ![Output spectrum at typ, 64 samples](doc/datasheet_spectrum.png)
 
 ![The drawn first-stage MDAC, 89 x 311 um](doc/couvra_mdac_layout.png)

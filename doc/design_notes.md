@@ -121,6 +121,8 @@ The same deck on the schematic MDAC with an earlier OTA (blob e070080) gave +47.
 | 27 C | -1.66 | -2.66 |
 | 100 C | -5.56 | -6.67 |
 
+**Crossing runs (doc/crossings.md).** `python3 -m tools.crossings` (make crossings) ran on a clean worktree of commit 9dad2cf, whose circuits and benches are those of later commits. Its first loop run, started niced beside a clean-clone CI run of 24 simulations, got too little of the cores and stopped at the loop bench's 20-minute limit at all six corners, still in the operating point's gmin stepping; run again alone (`--benches loop --jobs 8`), the six corners took 219 s of wall time. So the crossing runs are made on an idle machine. Two rows miss at the crossing corners, both already on signoff/pending from ss_hot and ss_cold: at ff, 1.08 V and 100 C, ota_gain is 59.8 dB at zero and 49.7 to 50.2 dB at both residue extremes, and residue_error is 0.502 %; at ss_hot with best-case passives, 59.6 dB at zero, 55.7 dB at the extremes and 0.443 %. The gain falls by about 10 dB from zero to the extremes at the fast hot corner against 4 dB at ss_hot, at the same 1.08 V supply, and does not fall at 1.32 V (ss at 0 C: 66.0 and 65.3 dB); this points to the output stack's headroom at the low supply (review case D2), which was not analysed further here.
+
 ## Run time
 
 The 10-cycle probe of the whole converter at ss_cold took 3.3 CPU minutes, including an operating point of about 1 minute. The first full adc runs, on gear with xtrtol=7, took 20.6 to 21.2 CPU minutes at each corner; README, Run time, has the current minutes. The first loop bench took about 15 to 22 CPU minutes per corner, in three transients with stiff holds and ten ac sweeps. It now runs one transient of 10 cycles, all four Tian probes in two ac sweeps with the operating point kept between them (`option noopac`), KLU and trapezoidal integration (the same figures as gear in 20 % less time). Trapezoidal integration made the whole-converter runs 28 % shorter (16 instead of 22.5 minutes at typ and ss_cold, SNDR within 0.2 dB of gear), but it stopped some of them (see Whole converter, timestep too small). They now run gear with xtrtol=20, which on a 12-cycle probe at typ took 126 CPU s against 220 s with xtrtol=7 and 170 s with trapezoidal integration, and gave the same SNDR at typ as xtrtol=7 (47.83 dB, `signoff sim ... adc`). On the extracted MDAC they run trapezoidal integration at xtrtol=7 (Whole converter, timestep too small on the extracted MDAC). The noise deck checks the rppd noise over one decade instead of eight, and the offset search stops at 0.5 mV instead of 0.1 mV.

@@ -87,7 +87,7 @@ The project needs `signoff`, the project's sign-off command, which judges every 
 
 ## Run time
 
-The clean-clone CI run of commit d9e60d7 took 28.3 minutes for `make test` on 8 cores (1,700 s, set-up and tests included; 29.2 minutes for commit 7b74228, which had no model, logic or flow bench), with both configurations running at once and signoff/couvra.toml at 24 jobs (SIGNOFF_JOBS in the Makefile). signoff starts its runs in the order of the rows, which puts the 50 MS/s run last; with 24 jobs the seven whole-converter runs share the cores from the start, one ngspice thread each, instead of the longest waiting behind the short benches.
+The clean-clone CI run of commit f9cb73b took 20.7 minutes for `make test` on 8 cores (1,242 s, set-up and tests included, with nothing else running on the machine; its values.csv is the same as that of commit 8789b69). Earlier runs took 28.3 minutes (commit d9e60d7, 1,700 s) to 33.0 minutes (commit 8789b69, 1,981 s), and 29.2 minutes for commit 7b74228, which had no model, logic or flow bench; what else ran on the machine during those runs was not recorded, except that the crossing runs ran beside that of commit eb4e437. Both configurations run at once and signoff/couvra.toml at 24 jobs (SIGNOFF_JOBS in the Makefile). signoff starts its runs in the order of the rows, which puts the 50 MS/s run last; with 24 jobs the seven whole-converter runs share the cores from the start, one ngspice thread each, instead of the longest waiting behind the short benches.
 
 CPU minutes of each bench at each corner on the extracted MDAC, from raw ngspice on copies of the decks of the CI run of commit 7b74228 with `/usr/bin/time` (user time), one run at a time for the short benches and six or seven at once for the whole converter. The model, logic and flow benches were measured by their own `signoff sim` runs on the working tree of 2026-12-21.
 
@@ -103,5 +103,6 @@ CPU minutes of each bench at each corner on the extracted MDAC, from raw ngspice
 | model | 2.3 to 2.5 | 2.6 | 3.5 | 3.2 | block runs and the model in Icarus; also run by the cf_three_units fault |
 | logic | 0.04, no corners | | | | |
 | flow | 2.5 to 2.9, no corners | | | | 1.7 to 1.9 wall minutes on two threads |
+| comparator_time (outside CI) | 0.31 | | | | user time of its `signoff sim` run at typ (`make comparator-time`) |
 
 A whole-converter run is 64 samples of a -1 dBFS, 4.375 MHz sine after 10 settling cycles, about 1,340 PSP devices with the correction RTL under d_cosim. On the schematic of the previous OTA (clean-clone CI run of commit b466073) the adc runs took 15.6 to 17.6 wall minutes and `.ci/run` 36.0 minutes. With Magic's netlist as written, one device a finger, the whole-converter runs had used 30 CPU minutes at 50 minutes of wall time without ending; the merged netlist and trapezoidal integration at xtrtol=7 brought them to the figures above (doc/design_notes.md).

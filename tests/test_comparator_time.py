@@ -1,22 +1,14 @@
 """Known-answer cases of the comparator decision-time measurement (benches/comparator_time.spi)."""
 
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
-CASES = Path(__file__).parent / "cases"
+from ngspice_cases import run_deck
 
 
 def run_case(name):
-    result = subprocess.run(
-        ["ngspice", "-b", f"comparator_time_{name}.sp"],
-        cwd=CASES,
-        capture_output=True,
-        text=True,
-        timeout=300,
-    )
+    result = run_deck(f"comparator_time_{name}")
     found = dict(re.findall(r"^(decision_ns|comparator_uw) = (\S+)$", result.stdout, flags=re.M))
     return result.returncode, {key: float(value) for key, value in found.items()}, result.stdout
 

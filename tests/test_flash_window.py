@@ -1,20 +1,12 @@
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
-CASES = Path(__file__).parent / "cases"
+from ngspice_cases import run_deck
 
 
 def run_case(name):
-    result = subprocess.run(
-        ["ngspice", "-b", f"{name}.sp"],
-        cwd=CASES,
-        capture_output=True,
-        text=True,
-        timeout=300,
-    )
+    result = run_deck(name)
     found = dict(re.findall(r"^(\w+_mv) = (\S+)$", result.stdout, flags=re.M))
     return result.returncode, {name: float(value) for name, value in found.items()}
 

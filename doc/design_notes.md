@@ -60,6 +60,94 @@ Longer devices in the NMOS boosters left their gain at 23 dB and pushed their do
 
 **Bench mechanics.** Sampling networks float in dc, so the stage benches run with a 10 Gohm shunt on every node. The first loop deck held the capacitor-only nodes with 1e15 ohm and 1 fH during its transients, which made them about twice as slow (100 ns of the loop harness at typ: 99.7 CPU s, against 47.6 s with no holds and 53.8 s with 1 ohm and 1e6 H). The holds are now 1 ohm with 1e6 H during the transient and 1e12 H after it. The amplifier is open at dc, so the hold sources also servo the outputs onto their transient levels. With only that servo, the operating points at the swing ends failed at some corners (singular matrix, then a failed transient operating point), and stepping the targets did not help, because ngspice starts every operating point from scratch. The loop deck now also pins the outputs after its transient, and every level converges.
 
+## Amplify budget
+
+The first drawn MDAC missed the residue row at ss_cold (slew and the next stage's kick) and the gain row at ss_hot and ff_hot (headroom). The changed amplifier keeps the folding and branch currents, adds a reset of the next stage's capacitors, a slew enhancer with no current at balance and stack levels from replica devices, and raises the boosters' gain. This budget was written before the changed circuit was simulated. Its device figures are the PSP operating points of the present OTA in the loop deck on the schematic MDAC at each corner (exploration copies outside the project, commit 98750ca), scaled by hand where a size changes, and the replica levels come from single-device runs of the kit's lv MOS at a fixed 10 uA. Currents are those of the loop deck, which run 16 % above the comments' nominal values at typ because the bias mirrors see unequal drain voltages.
+
+### Levels
+
+The output swings 0.2875 to 0.7875 V per side at full scale. The NMOS stack has 0.2875 V at the low end at every supply, and the PMOS stack has VDD - 0.7875 V at the high end, 0.2925 V at 1.08 V. The best split is about half to each device. With ideal sources in place of xref and pref (loop deck, exploration), the lowest gain over the swing peaked at a folding level near 0.15 V at both ss_hot and ff_hot, and moved by under 0.5 dB for a PMOS level of 0.15 to 0.18 V. The rppd levels of the present OTA sit at 0.162 V (ss_hot) and 0.197 V (ff_hot), so at ff_hot the cascode xm5 is left 0.088 V at the low end.
+
+| Level | Design value at ss_hot and ff_hot | Generator | Single-device runs at 10 uA (ss_hot, ff_hot, typ, ss_cold, ff_cold) |
+|---|---|---|---|
+| folding nodes fp, fn (booster reference xref) | 0.150 V | NMOS diode 1.4/0.5 um at the sink's current density times about 4.6, NMOS follower 6.4/0.5 um at the sink's density (1.55 uA/um) | 0.143 to 0.164, 0.137 to 0.156, 0.120 to 0.137, 0.116 to 0.133, 0.111 to 0.126 V for a diode of 1.6 to 1.3 um |
+| cascode sources VDD - tp, VDD - tn (booster reference pref) | 0.150 V | PMOS diode 3/0.5 um at xm9's density times about 4.9, PMOS follower 14.7/0.5 um with its body on its source | 0.123 to 0.147, 0.120 to 0.143, 0.106 to 0.127, 0.101 to 0.121, 0.099 to 0.118 V |
+
+Both references are a difference of two gate-source voltages, so they follow the thermal voltage and the threshold of the devices that they copy, and both branches take their current from ib like the devices whose drains they set. The boosters already compare each level with its reference through matched followers, so each level lands on its reference within the followers' mismatch. The levels fall to about 0.12 V at 0 C, where the saturation voltages fall too.
+
+### Output stack
+
+Figures per side at ss_hot and ff_hot. Vds is given at the low end, at zero and at the high end of the swing (0.2875, 0.5375 and 0.7875 V), with both levels at 0.150 V and VDD at 1.08 V. Vdsat is PSP's vdss at the present density, and IC is read from gm/Id with n = 1.3.
+
+| Device | Size (um) | Current ss_hot, ff_hot (uA) | IC ss_hot, ff_hot | Vdsat ss_hot, ff_hot (V) | Vds low, zero, high (V) |
+|---|---|---|---|---|---|
+| xm0 tail | 224/0.3 | 469, 721 | 2.6, 3.6 | 0.188, 0.206 | 0.27, 0.38 (at the summing-node level, not the swing) |
+| xm1, xm2 input | 61.6/0.13 | 235, 361 | 1.6, 2.4 | 0.180, 0.203 | 0.49 or more |
+| xm3, xm4 sinks | 210/0.5 | 355, 538 | 1.0, 1.4 | 0.158, 0.169 | 0.150 at every output |
+| xm5, xm6 NMOS cascodes, widened from 48 um | 64/0.3 | 120, 177 | 0.7, 1.0 | about 0.150, 0.160 | 0.138, 0.388, 0.638 |
+| xm7, xm8 PMOS cascodes | 120/0.13 | 116, 174 | 0.4, 0.7 | 0.154, 0.170 | 0.643, 0.393, 0.143 |
+| xm9, xm10 PMOS sources | 155/0.5 | 116, 174 | 1.6, 2.2 | 0.167, 0.179 | 0.150 at every output |
+
+At the swing ends the cascode on the loaded side and the source or sink below it sit 8 to 30 mV under PSP's vdss, which the kit's devices cannot avoid in 0.29 V at 100 C. The gain there comes from the boosters. At ff_hot and the low end, with the folding level forced to 0.15 V, xm5 had gm·ro of 5.7 and the sink an output resistance of 1.44 kohm, so the NMOS side presents about A_b × 8.2 kohm. The present boosters give A_b of about 15 (23.6 dB), because their NMOS pair runs at IC 4.5 with 0.05 V of drain margin and the PMOS pair at IC 8.5 with its tail in triode. That gives 54 dB at the swing ends, as the run with forced levels showed.
+
+| Booster | Now | Changed | Gain aim at ss_hot and ff_hot |
+|---|---|---|---|
+| NMOS (xa), drives xm5 and xm6 | pair 12/1 um, tail 71 uA at typ | pair 36/1 um (IC about 1.5), tail 55 uA | 30 dB or more |
+| PMOS (xc), drives xm7 and xm8 | pair 8/0.5 um, tail 49 uA, tail device in triode at ff_hot | pair 24/0.5 um, tail 30 uA, level shift set so that the tail keeps 0.15 V | 30 dB or more |
+| level-shift followers (xs) | 29 uA each | 22 uA each | |
+
+With A_b of 32 (30 dB) the NMOS side gives about 260 kohm and the gain at the low end about gm1 × 250 kohm = 4.0 mS × 250 kohm, or 60 dB at ff_hot, and the wider xm5 adds about 1.5 dB. The aim is 63 dB at the swing ends at ss_hot and 61 to 63 dB at ff_hot. A booster's unity gain must stay above β·f_u and below the OTA's second pole: the NMOS booster's gm of about 0.36 mS into about 150 fF at the cascode gate gives about 380 MHz, and the PMOS booster's 0.2 mS into about 180 fF about 180 MHz, against β·f_u of 105 to 130 MHz.
+
+### Slew
+
+A rising output gets the branch current alone, because its folding node takes the whole tail and its cascode cuts off, and a falling output gets half the tail. The enhancer adds current on both sides only while the summing nodes are far apart. Its detector is a PMOS pair of 1/0.13 um on the summing nodes (about 2 fF on each), with a 12 uA tail at typ that the amplify phase switches on. Each side's current is compared with a sink of 0.75 of the tail, and the excess is mirrored about 55 times into an NMOS sink at the folding node on the falling side and a PMOS source at the cascode source node of the rising side. At balance each side carries half the tail, under its sink, so nothing is mirrored. The dead zone is about ±40 mV at the summing nodes, or about 0.1 V of output error. Sink and source are equal, so the common mode does not see them, and in the gap after sampling the detector has no tail.
+
+| Corner | Branch current (uA) | Enhancer, fully on (uA) | Rising slew into 1.1 pF (V/ns per side) | Half tail (uA) | Falling slew (V/ns per side) |
+|---|---|---|---|---|---|
+| ss_cold | 74 | 100 | 0.16 | 152 | 0.23 |
+| typ | 118 | 165 | 0.26 | 252 | 0.38 |
+| ss_hot | 116 | 160 | 0.25 | 235 | 0.36 |
+| ff_hot | 174 | 260 | 0.39 | 361 | 0.56 |
+
+The 1.1 pF is the load that the ramp of the present residue waveform shows at ss_cold. The bias is a constant-gm generator, so every current of the OTA is 0.6 times its typical value at ss_cold and 1.45 times at ff_hot, and the enhancer follows it.
+
+### Kick and reset
+
+The next stage shorts its bottom plates positive to negative (Cf and both Cs halves) and its summing nodes positive to negative in the gap before it samples, on a reset pulse from the clock generator. The kick left is the charge that the pulse does not remove. Three time constants of each short within the pulse leave 5 % of the 0.26 V kick, 13 mV against the 20 mV aim. The shortest gap is 0.34 ns at ff_cold (clock bench on the schematic), where the pulse must be 0.15 ns or more, so each short needs a time constant of 50 ps there, and of about a third of the pulse at ss_cold, where the gap is 0.74 ns. The summing-node switch adds about 4 fF to each summing node and the detector about 2 fF, against 96 to 99 fF of the present extraction and the 100 fF budget, so the redrawn layout must recover about 6 fF of summing-node wiring (35 fF today).
+
+### Time line of amplify at ss_cold
+
+Times are from stage 1's sampling phase falling, with the clock bench's lead (0.46 ns) and gap (0.74 ns) at ss_cold on the schematic.
+
+| Time (ns) | Event |
+|---|---|
+| -0.46 | stage 1's early phase falls: sampling instant, comparators strobed |
+| +0.17 | comparator decision at 1 mV overdrive (0.633 ns), sooner with more |
+| 0.1 to 0.6 | stage 2's reset pulse, inside the gap |
+| 0.74 | amplify phase rises, stage 2 starts to sample |
+| 0.85 | DAC and flip switches on after the local buffers |
+| 0.85 to 2.45 | slew of up to 0.25 V per side at 0.16 V/ns, kick 13 mV or less |
+| 2.45 to 12.04 | linear settling, 9.6 ns |
+| 12.04 | stage 2's early phase falls: stage 2 samples the residue |
+
+The linear settling time is 6.3 time constants at β·f_u of 105 MHz (β 0.416, f_u 253 MHz on the extraction at ss_cold), which leaves 0.18 % of the step. The architecture's line of 110 MHz is 5 % above today's figure, and the time line above fits at 105 MHz, so f_u is not raised by current. With the enhancer the linear phase starts from about 0.1 V of error rather than the full step, which leaves more margin than the 6.3 time constants assume.
+
+### Power per stage at typ
+
+| Part | Now (uA) | Changed (uA) |
+|---|---|---|
+| tail and both branches | 739 | 739 |
+| NMOS boosters and their followers | 230 | 176 |
+| PMOS boosters and their followers | 137 | 98 |
+| bias diodes, level references and CMFB replica | 96 | 120 |
+| enhancer detector | | 12 |
+| OTA in all | 1,201 | 1,145 |
+| OTA power (mW) | 1.44 | 1.37 |
+| phase buffers and switch charge, with the reset's (mW) | 0.09 | 0.10 |
+| stage (mW) | 1.53 | 1.47 |
+
+The stage stays under its 1.5 mW, and the converter would draw about 9.4 mW at typ with the clock generator's reset drivers.
+
 ## Comparator, flash and ladder
 
 **Decision bench always decided one way.** With 1 pF per tap, the ladder kick of about 5 mV against the 50 ohm signal source moved the threshold by over 1 mV. The time bench now feeds the threshold pair like the signal, and the taps have 8 pF.

@@ -5,7 +5,8 @@ import re
 
 import numpy as np
 
-from .wrdata import MeasurementError
+from . import residue
+from .wrdata import MeasurementError, read_columns
 
 DECISIONS = {-1: "m1", 0: "0", 1: "p1"}
 
@@ -36,6 +37,33 @@ def fit_lines(points, least=3, tolerance=LINE_TOLERANCE):
             raise MeasurementError(f"decision {decision:+d}: a point lies {worst * 1e3:.2f} mV off its line")
         fits[decision] = (float(gain), float(intercept), worst)
     return fits
+
+
+def residue_lines(path, count=9):
+    """Measured points, their lines, the reference and the output common mode of one block run.
+
+    The file holds residue.NAMES and then the output common mode, each after its own time
+    column. Returns ((vin, decision, residue) of each measured sample, the fit_lines result,
+    the mean reference, the mean common mode where the next stage samples).
+    """
+    data = read_columns(path, 2 * (len(residue.NAMES) + 1))
+    measured = [sample for sample in residue.residue_errors(data) if sample.measured]
+    if len(measured) != count:
+        raise MeasurementError(f"{path}: {len(measured)} measured samples, {count} expected")
+    points = [(sample.vin, sample.code, sample.vres) for sample in measured]
+    fits = fit_lines(points)
+
+    # common mode at the ends of amplify after the mark
+    time = data[:, 0]
+    columns = {name: data[:, 2 * index + 1] for index, name in enumerate(residue.NAMES + ["common"])}
+    level = 0.75 * np.max(columns["sample"])
+    ends = residue.falling_edges(time, columns["next"], level)
+    ends = ends[np.interp(ends, time, columns["mark"]) > 0.5]
+    if ends.size < count:
+        raise MeasurementError(f"{path}: {ends.size} ends of amplify after the mark, {count} expected")
+    common = float(np.mean(np.interp(ends, time, columns["common"])))
+    reference = float(np.mean([sample.vref for sample in measured]))
+    return points, fits, reference, common
 
 
 def stage_parameters(fits):

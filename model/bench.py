@@ -7,10 +7,8 @@ import resource
 import subprocess
 import sys
 
-import numpy as np
-
-from meas import histogram, noise, residue, spectrum, stagefit
-from meas.wrdata import MeasurementError, read_columns
+from meas import histogram, noise, spectrum, stagefit
+from meas.wrdata import MeasurementError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CLOCK = 40e6
@@ -99,34 +97,16 @@ def run_deck(folder, name, lines, outputs):
     return text
 
 
-def residue_lines(folder, header, netlist):
-    """Stage 1's lines for each decision, the reference and the output common mode at stage 2's sampling."""
-    run_deck(folder, "model_residue", [
-        "couvra model: stage 1 residue lines with stage 2 as load",
+def residue_lines(folder, header, netlist, deck, title):
+    """One block run's lines for each decision, its reference and its output common mode."""
+    run_deck(folder, deck, [
+        f"couvra model: {title}",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/spice/couvra_stage.sp",
-        f".include {ROOT}/benches/model_residue.sp",
-    ], ["model_residue.txt"])
-    data = read_columns(os.path.join(folder, "model_residue.txt"), 2 * (len(residue.NAMES) + 1))
-    samples = residue.residue_errors(data)
-    measured = [sample for sample in samples if sample.measured]
-    if len(measured) != 9:
-        raise MeasurementError(f"{len(measured)} measured samples, 9 expected")
-    points = [(sample.vin, sample.code, sample.vres) for sample in measured]
-    fits = stagefit.fit_lines(points)
-
-    # output common mode where stage 2 samples, after the marked start
-    time = data[:, 0]
-    sample_phase, next_phase, mark, common = data[:, 11], data[:, 13], data[:, 15], data[:, 17]
-    level = 0.75 * np.max(sample_phase)
-    ends = residue.falling_edges(time, next_phase, level)
-    ends = ends[np.interp(ends, time, mark) > 0.5]
-    if ends.size < 9:
-        raise MeasurementError("too few ends of amplify after the mark")
-    output_common = float(np.mean(np.interp(ends, time, common)))
-    vref = float(np.mean([sample.vref for sample in measured]))
-    return points, fits, vref, output_common
+        f".include {ROOT}/benches/{deck}.sp",
+    ], [f"{deck}.txt"])
+    return stagefit.residue_lines(os.path.join(folder, f"{deck}.txt"))
 
 
 def comparator_thresholds(folder, name, header, netlist, stage_common, unit):
@@ -155,9 +135,11 @@ def comparator_thresholds(folder, name, header, netlist, stage_common, unit):
     return [thresholds[index] for index in range(1, len(COMPARATORS) + 1)], unit_f
 
 
-def parameters(stage, vref, thresholds, sampled):
+def parameters(first, later, vref, thresholds, sampled):
+    """The model's values: stage 1 from its own lines, stages 2 to 6 from those of stage 2."""
     values = {"vref": vref}
     for number in range(1, 7):
+        stage = first if number == 1 else later
         for decision in ("m1", "0", "p1"):
             for kind in ("gain", "vdac", "vos"):
                 values[f"{kind}_{number}_{decision}"] = stage[f"{kind}_{decision}"]
@@ -204,6 +186,7 @@ def main():
     header_path = environment("SIGNOFF_HEADER")
     netlist_path = environment("SIGNOFF_NETLIST")
     celsius = float(environment("SIGNOFF_TEMP"))
+    corner = environment("SIGNOFF_CORNER")
     with open(header_path) as handle:
         header = handle.read()
     with open(netlist_path) as handle:
@@ -214,8 +197,13 @@ def main():
         handle.write(mismatch_header(header))
 
     units, feedback, unit_size, parasitic = stagefit.summing_node(netlist)
-    points, fits, vref, stage_common = residue_lines(folder, header_path, netlist_path)
+    points, fits, vref, stage_common = residue_lines(
+        folder, header_path, netlist_path, "model_residue", "stage 1 residue lines with stage 2 as load")
+    later_points, later_fits, later_vref, later_common = residue_lines(
+        folder, header_path, netlist_path, "model_residue_stage2",
+        "stage 2 residue lines from k3 with stage 3 as load")
     stage = stagefit.stage_parameters(fits)
+    later = stagefit.stage_parameters(later_fits)
     nominal, unit_f = comparator_thresholds(folder, "model_thresholds", header_path, netlist_path,
                                             stage_common, unit_size)
     with_mismatch, _ = comparator_thresholds(folder, "model_offsets", mismatch_path, netlist_path,
@@ -226,10 +214,10 @@ def main():
     array = units * unit_f
     sampled = math.sqrt(noise.top_plate_ktc(celsius, array, parasitic))
 
-    values = parameters(stage, vref, with_mismatch, sampled)
+    values = parameters(stage, later, vref, with_mismatch, sampled)
     parameter_file = os.path.join(folder, "model_parameters.txt")
     stagefit.write_parameters(parameter_file, values,
-                              f"written by model/bench.py at corner {environment('SIGNOFF_CORNER')}")
+                              f"written by model/bench.py at corner {corner}")
     records = run_model(folder, parameter_file)
 
     hits = histogram.counts(records["histogram"])
@@ -237,21 +225,25 @@ def main():
     sndr = spectrum.analyse(records["sndr"], SNDR[1])
     sfdr = spectrum.analyse(records["sfdr"], SFDR[1])
 
-    for vin, code, vres in points:
-        print(f"stage 1: vin {vin:+.5f} V  D {code:+d}  residue {vres:+.5f} V")
+    for label, measured in (("stage 1", points), ("stage 2", later_points)):
+        for vin, code, vres in measured:
+            print(f"{label}: vin {vin:+.5f} V  D {code:+d}  residue {vres:+.5f} V")
     print(f"worst DNL {worst:+.3f} LSB at code {index + 1}; "
           f"{units} units on each summing node, {feedback} of them cf, {unit_f * 1e15:.2f} fF each")
     print(f"dnl_lsb = {abs(worst):.4f}")
     print(f"missing_codes = {histogram.missing_codes(hits)}")
     print(f"sndr_db = {sndr['sndr_db']:.3f}")
     print(f"sfdr_db = {sfdr['sfdr_db']:.3f}")
-    for decision in ("m1", "0", "p1"):
-        print(f"gain_{decision} = {stage[f'gain_{decision}']:.5f}")
-        print(f"vdac_{decision}_v = {stage[f'vdac_{decision}']:.6f}")
-        print(f"line_{decision}_mv = {fits[{'m1': -1, '0': 0, 'p1': 1}[decision]][2] * 1e3:.4f}")
-    print(f"vos_mv = {stage['vos_0'] * 1e3:.4f}")
-    print(f"vref_v = {vref:.6f}")
-    print(f"output_common_v = {stage_common:.5f}")
+    # stage 1's lines keep their plain names, and those used for stages 2 to 6 carry s2_
+    for prefix, line_values, lines, reference, common in (("", stage, fits, vref, stage_common),
+                                                         ("s2_", later, later_fits, later_vref, later_common)):
+        for decision in ("m1", "0", "p1"):
+            print(f"{prefix}gain_{decision} = {line_values[f'gain_{decision}']:.5f}")
+            print(f"{prefix}vdac_{decision}_v = {line_values[f'vdac_{decision}']:.6f}")
+            print(f"{prefix}line_{decision}_mv = {lines[{'m1': -1, '0': 0, 'p1': 1}[decision]][2] * 1e3:.4f}")
+        print(f"{prefix}vos_mv = {line_values['vos_0'] * 1e3:.4f}")
+        print(f"{prefix}vref_v = {reference:.6f}")
+        print(f"{prefix}output_common_v = {common:.5f}")
     for name, typical, own in zip(COMPARATORS, nominal, with_mismatch):
         print(f"threshold_{name}_mv = {own * 1e3:.3f}")
         print(f"offset_{name}_mv = {(own - typical) * 1e3:.3f}")

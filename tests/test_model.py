@@ -147,15 +147,29 @@ def test_mismatch_header_swaps_both_mos_sections():
         bench.mismatch_header("* no corner\n")
 
 
+def lines(gain, step, offset):
+    return {f"{kind}_{name}": value for kind, value in (("gain", gain), ("vdac", step), ("vos", offset))
+            for name in ("m1", "0", "p1")}
+
+
 def test_thresholds_go_to_their_stages_and_flash_comparators():
-    stage = {f"{kind}_{name}": value for kind, value in (("gain", 2.0), ("vdac", 0.5), ("vos", 0.0))
-             for name in ("m1", "0", "p1")}
+    stage = lines(2.0, 0.5, 0.0)
     thresholds = [(index + 1) / 1000 for index in range(15)]
-    values = bench.parameters(stage, 0.5, thresholds, 1e-4)
+    values = bench.parameters(stage, stage, 0.5, thresholds, 1e-4)
     assert (values["thhi_1"], values["thlo_1"]) == (0.001, 0.002)
     assert (values["thhi_6"], values["thlo_6"]) == (0.011, 0.012)
     assert (values["flash_1"], values["flash_2"], values["flash_3"]) == (0.013, 0.014, 0.015)
     assert values["noise_4"] == 1e-4 and len(values) == 76
+
+
+@pytest.mark.parametrize("first, later", [(lines(1.99, 0.498, -1e-4), lines(1.97, 0.495, 2e-4)),
+                                          (lines(1.97, 0.495, 2e-4), lines(1.99, 0.498, -1e-4))])
+def test_stage_1_keeps_its_own_lines_and_stage_2_serves_the_rest(first, later):
+    values = bench.parameters(first, later, 0.5, [0.0] * 15, 0.0)
+    for name in ("m1", "0", "p1"):
+        assert [values[f"gain_{stage}_{name}"] for stage in range(1, 7)] == [first["gain_m1"]] + [later["gain_m1"]] * 5
+        assert [values[f"vos_{stage}_{name}"] for stage in range(1, 7)] == [first["vos_0"]] + [later["vos_0"]] * 5
+        assert [values[f"vdac_{stage}_{name}"] for stage in range(1, 7)] == [first["vdac_p1"]] + [later["vdac_p1"]] * 5
 
 
 def test_comparator_deck_order_matches_the_bench():
@@ -166,3 +180,4 @@ def test_comparator_deck_order_matches_the_bench():
     pairs.update({f"s{stage}_lo": "k2 k4" for stage in range(2, 7)})
     for number, name in enumerate(bench.COMPARATORS, 1):
         assert f"x{number} ip{number} in{number} {pairs[name]} clk q{number}" in deck
+

@@ -142,11 +142,11 @@ flow:
 	flow/run.sh build/flow
 
 # the comparator's decision time at 1 mV overdrive (benches/comparator_time.sp), outside CI, at
-# the four locked corners: a copy of signoff/couvra.toml with one more bench entry; its figures
+# the five locked corners: a copy of signoff/couvra.toml with one more bench entry; its figures
 # have no row and are not judged
 .PHONY: comparator-time
 
 comparator-time: deps
 	mkdir -p build
 	{ cat $(CONFIG); printf '\n[[bench]]\nname = "comparator_time"\ndeck = "benches/comparator_time.sp"\nminutes = 5\n'; } > build/couvra_comparator_time.toml
-	for corner in typ ss_hot ss_cold ff_cold; do $(SIGNOFF) sim build/couvra_comparator_time.toml comparator_time --corner $$corner || exit 1; done
+	for corner in typ ss_hot ss_cold ff_cold ff_hot; do $(SIGNOFF) sim build/couvra_comparator_time.toml comparator_time --corner $$corner || exit 1; done

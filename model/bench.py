@@ -26,6 +26,10 @@ SNDR = (64, 7, 0.5 * 10 ** (-1 / 20), 17.0)
 SFDR = (4096, 2047, 0.5 * 10 ** (-1 / 20), 0.0)
 SETTLE = 10
 
+# comparator decision time at 1 mV overdrive in ns (make comparator-time), fixed because the
+# model's codes do not depend on it while it stays under half a clock period
+DECISION_TIME = {"typ": 0.355, "ss_hot": 0.580, "ss_cold": 0.633, "ff_cold": 0.239, "ff_hot": 0.352}
+
 
 class BenchError(Exception):
     pass
@@ -153,12 +157,13 @@ def parameters(first, later, vref, thresholds, sampled):
     return values
 
 
-def run_model(folder, parameter_file):
+def run_model(folder, parameter_file, decision_time):
     """Compiles the model with this corner's parameters and returns the three records' codes."""
     binary = os.path.join(folder, "model.vvp")
     sources = [os.path.join(ROOT, path) for path in
                ("model/couvra_pipeline.sv", "model/couvra_model_tb.sv", "rtl/couvra_correction.sv")]
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", f'-DMODEL_PARAMS="{parameter_file}"',
+                               f"-DMODEL_DECISION_TIME={decision_time:g}",
                                "-s", "couvra_model_tb", "-o", binary] + sources,
                               capture_output=True, text=True)
     if compiled.returncode != 0 or compiled.stderr.strip():
@@ -187,6 +192,8 @@ def main():
     netlist_path = environment("SIGNOFF_NETLIST")
     celsius = float(environment("SIGNOFF_TEMP"))
     corner = environment("SIGNOFF_CORNER")
+    if corner not in DECISION_TIME:
+        raise BenchError(f"no comparator decision time for corner {corner}")
     with open(header_path) as handle:
         header = handle.read()
     with open(netlist_path) as handle:
@@ -218,7 +225,7 @@ def main():
     parameter_file = os.path.join(folder, "model_parameters.txt")
     stagefit.write_parameters(parameter_file, values,
                               f"written by model/bench.py at corner {corner}")
-    records = run_model(folder, parameter_file)
+    records = run_model(folder, parameter_file, DECISION_TIME[corner])
 
     hits = histogram.counts(records["histogram"])
     worst, index = histogram.peak(histogram.dnl(hits))
@@ -251,6 +258,7 @@ def main():
         print(f"nominal_{position}_mv = {nominal[COMPARATORS.index(position)] * 1e3:.3f}")
     print(f"cp_ff = {parasitic * 1e15:.2f}")
     print(f"noise_uv = {sampled * 1e6:.2f}")
+    print(f"decision_ns = {DECISION_TIME[corner]:.3f}")
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu_minutes = {(own.ru_utime + own.ru_stime + child_cpu()) / 60:.3f}")
 

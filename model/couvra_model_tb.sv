@@ -24,6 +24,10 @@ module couvra_model_tb;
   couvra_pipeline #(.PARAM_FILE(`MODEL_PARAMS), .SEED(`MODEL_SEED)) pipeline (
       .clk(clk), .vin(vin), .hi(hi), .lo(lo), .t(t));
 
+`ifdef MODEL_DECISION_TIME
+  defparam pipeline.DECISION_TIME = `MODEL_DECISION_TIME;
+`endif
+
   couvra_correction correction (
       .clk(clk), .rst_n(rst_n), .hi(hi), .lo(lo), .t(t), .dout(dout));
 

@@ -1,8 +1,9 @@
 `timescale 1ns / 1ps
 
 module couvra_pipeline #(
-    parameter string PARAM_FILE = "",
-    parameter int    SEED       = 1
+    parameter string PARAM_FILE    = "",
+    parameter int    SEED          = 1,
+    parameter real   DECISION_TIME = 0.633  // ns, ss_cold at 1 mV overdrive, the slowest locked corner
 ) (
     input  logic       clk,
     input  real        vin,
@@ -136,6 +137,7 @@ module couvra_pipeline #(
   endtask
 
   initial begin
+    if (DECISION_TIME < 0) $fatal(1, "couvra_pipeline: negative decision time %f ns", DECISION_TIME);
     set_ideal();
     if (PARAM_FILE != "") read_parameters(PARAM_FILE);
   end
@@ -149,13 +151,20 @@ module couvra_pipeline #(
 
   real residue [1:6];
 
+  // a comparator's outputs are unknown from its strobe until it has decided, so that a register
+  // that reads them in that window makes dout unknown
   task automatic resolve(int stage);
     real held;
     int index;
+    logic high, low;
     held = stage == 1 ? vin : residue[stage - 1];
-    hi[stage] <= held > thhi[stage];
-    lo[stage] <= held > thlo[stage];
-    index = (held > thhi[stage]) + (held > thlo[stage]);
+    high = held > thhi[stage];
+    low = held > thlo[stage];
+    hi[stage] <= 1'bx;
+    lo[stage] <= 1'bx;
+    hi[stage] <= #(DECISION_TIME) high;
+    lo[stage] <= #(DECISION_TIME) low;
+    index = high + low;
     residue[stage] = gain[stage][index] * (held + noise[stage] * normal())
                    - (index - 1) * vdac[stage][index] + vos[stage][index];
   endtask
@@ -169,9 +178,8 @@ module couvra_pipeline #(
 
   // odd stages and the flash read residues that change only on the other edge
   always @(negedge clk) begin
-    t[0] <= residue[6] > flash[1];
-    t[1] <= residue[6] > flash[2];
-    t[2] <= residue[6] > flash[3];
+    t <= 'x;
+    t <= #(DECISION_TIME) {residue[6] > flash[3], residue[6] > flash[2], residue[6] > flash[1]};
     resolve(1);
     resolve(3);
     resolve(5);

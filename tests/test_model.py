@@ -181,3 +181,36 @@ def test_comparator_deck_order_matches_the_bench():
     for number, name in enumerate(bench.COMPARATORS, 1):
         assert f"x{number} ip{number} in{number} {pairs[name]} clk q{number}" in deck
 
+
+def strobed(folder, decision_time):
+    """Every change of hi, lo and t after the first two strobes, as {time: (hi, lo, t)}."""
+    binary = folder / "decision.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", f"-DDECISION_TIME={decision_time}", "-s", "decision_time_tb",
+                    "-o", str(binary), "model/couvra_pipeline.sv", "tests/cases/decision_time_tb.sv"], check=True)
+    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    changes = {}
+    for fields in (line.split() for line in ran.stdout.splitlines()):
+        if len(fields) == 4 and fields[0][0].isdigit():
+            changes[round(float(fields[0]), 3)] = tuple(fields[1:])
+    return ran, changes
+
+
+@pytest.mark.parametrize("decision_time", [0.355, 0.71])
+def test_comparators_are_unknown_until_their_decision_time(tmp_path, decision_time):
+    # vin 0.3 V: stage 1 decides +1 as CLK falls at 12.5 ns, stage 2 0 on its 0.1 V as CLK rises at 25 ns
+    ran, changes = strobed(tmp_path, decision_time)
+    assert ran.returncode == 0, ran.stderr
+    decided = round(12.5 + decision_time, 3)
+    assert [moment for moment in changes if 12.5 <= moment <= 25 + decision_time] == [12.5, decided, 25.0,
+                                                                                      round(25 + decision_time, 3)]
+    assert changes[12.5][0][-1] == "x" and changes[12.5][2] == "xxx"
+    assert changes[decided][0][-1] == "1" and changes[decided][1][-1] == "1" and changes[decided][2] == "001"
+    assert changes[25.0][0][-2] == "x" and changes[25.0][1][-2] == "x"
+    later = changes[round(25 + decision_time, 3)]
+    assert later[0][-2] == "0" and later[1][-2] == "1"
+
+
+def test_negative_decision_time_is_fatal(tmp_path):
+    ran, _ = strobed(tmp_path, -0.1)
+    assert ran.returncode != 0
+    assert "FATAL" in ran.stdout + ran.stderr

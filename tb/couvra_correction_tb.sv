@@ -1,8 +1,9 @@
 `timescale 1ns / 1ps
 
 module couvra_correction_tb #(
-    parameter string NAME   = "ideal",
-    parameter bit    WORKED = 0
+    parameter string NAME      = "ideal",
+    parameter bit    WORKED    = 0,
+    parameter real   CLOCK_LAG = 0.0
 ) (
     output int failures,
     output bit done
@@ -43,8 +44,17 @@ module couvra_correction_tb #(
   assign lo = forced ? forced_lo : model_lo;
   assign t  = forced ? forced_t : model_t;
 
+  // the correction logic's own clock, CLOCK_LAG (ns) behind the comparators' strobes
+  logic logic_clk;
+
+  if (CLOCK_LAG > 0) begin : g_lag
+    always @(clk) logic_clk <= #(CLOCK_LAG) clk;
+  end else begin : g_same
+    assign logic_clk = clk;
+  end
+
   couvra_correction correction (
-      .clk  (clk),
+      .clk  (logic_clk),
       .rst_n(rst_n),
       .hi   (hi),
       .lo   (lo),

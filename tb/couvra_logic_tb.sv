@@ -5,8 +5,8 @@ module couvra_logic_tb;
   // twice the longest run (worked case, ramp and sine with the latency)
   localparam real TIMEOUT = 2 * 25.0 * (30 + 2048 + 1024 + 2 * 5);
 
-  int ideal_failures, typical_failures, edge_a_failures, edge_b_failures, unknown_outputs;
-  bit ideal_done, typical_done, edge_a_done, edge_b_done, reset_done;
+  int ideal_failures, typical_failures, edge_a_failures, edge_b_failures, late_failures, unknown_outputs;
+  bit ideal_done, typical_done, edge_a_done, edge_b_done, late_done, reset_done;
 
   couvra_correction_tb #(
       .NAME  ("ideal"),
@@ -38,6 +38,16 @@ module couvra_logic_tb;
       .done    (edge_b_done)
   );
 
+  // the logic's clock 0.1 ns behind the strobes, under every measured decision time, so that a
+  // register that takes a code on the edge that strobes it reads the code while it is unknown
+  couvra_correction_tb #(
+      .NAME     ("late logic clock"),
+      .CLOCK_LAG(0.1)
+  ) late (
+      .failures(late_failures),
+      .done    (late_done)
+  );
+
   // icarus 13 cannot hand a parameter on to the model's string parameter, so the files are set here
   defparam typical.pipeline.PARAM_FILE = "tests/cases/logic_offsets_typical.txt";
   defparam edge_a.pipeline.PARAM_FILE = "tests/cases/logic_offsets_edge_a.txt";
@@ -49,9 +59,9 @@ module couvra_logic_tb;
   );
 
   initial begin
-    wait (ideal_done && typical_done && edge_a_done && edge_b_done && reset_done);
-    $display("failures = %0d",
-             ideal_failures + typical_failures + edge_a_failures + edge_b_failures + unknown_outputs);
+    wait (ideal_done && typical_done && edge_a_done && edge_b_done && late_done && reset_done);
+    $display("failures = %0d", ideal_failures + typical_failures + edge_a_failures + edge_b_failures
+                               + late_failures + unknown_outputs);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end

@@ -81,7 +81,7 @@ At the crossing corners that the specification's ranges allow beyond the locked 
 
 ## Use
 
-`make adc` sets up the Python packages, builds the RTL and the drawn MDAC, and runs one whole-converter conversion at the typical corner with its two fixed-seed mismatch samples. It prints SNDR, SFDR, ENOB and power and writes build/adc_spectrum.png. `make test` is what CI runs: the same set-up, the measurement tests, then `signoff run` of both configurations at once, signoff/couvra.toml (every row of the specification) and signoff/couvra_mdac.toml (the drawn MDAC's DRC, LVS, extraction and its loop margin), each logged to build/NAME.log. `make layout` writes build/gds/couvra_mdac.gds. Outside CI, `make crossings` runs the short benches at the crossing corners and writes doc/crossings.md, `make schematic-results` runs every row on the MDAC's schematic, `make flow` runs the correction logic through the stock OpenROAD flow, `make comparator-time` prints the comparator's decision time at 1 mV overdrive at the four corners (benches/comparator_time.sp, whose measurement has known-answer tests in tests/test_comparator_time.py), and `make datasheet` writes the tables and plots of doc/datasheet.md from a signoff run.
+`make adc` sets up the Python packages, builds the RTL and the drawn MDAC, and runs one whole-converter conversion at the typical corner with its two fixed-seed mismatch samples. It prints SNDR, SFDR, ENOB and power and writes build/adc_spectrum.png. `make test` is what CI runs: the same set-up, the measurement tests, then `signoff run` of both configurations at once, signoff/couvra.toml (every row of the specification) and signoff/couvra_mdac.toml (the drawn MDAC's DRC, LVS, extraction and its loop margin), each logged to build/NAME.log. `make layout` writes build/gds/couvra_mdac.gds. Outside CI, `make crossings` runs the short benches at the crossing corners and writes doc/crossings.md, `make schematic-results` runs every row on the MDAC's schematic, `make flow` runs the correction logic through the stock OpenROAD flow, `make comparator-time` prints the comparator's decision time at 1 mV overdrive at the five locked corners (benches/comparator_time.sp, whose measurement has known-answer tests in tests/test_comparator_time.py), and `make datasheet` writes the tables and plots of doc/datasheet.md from a signoff run.
 
 The project needs `signoff`, the project's sign-off command, which judges every row of the specification over the corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on signoff/pending. It also needs ngspice 45 with d_cosim and Icarus Verilog (the `ivlng` bridge), the IHP SG13G2 PDK under $PDK_ROOT, KLayout with a Python that imports klayout.db (PYTHON_EXE), Magic and Netgen for signoff's DRC and LVS, Python 3 with venv, and GNU make. The make targets create build/venv, which sees the system's packages, and install numpy, pytest and matplotlib into it from requirements.txt, because Debian's Python refuses pip installs outside a venv. `.ci/run` installs make, patch, pip and venv with apt and checks for the rest.
 
@@ -89,7 +89,7 @@ The project needs `signoff`, the project's sign-off command, which judges every 
 
 The clean-clone CI run of commit f9cb73b took 20.7 minutes for `make test` on 8 cores (1,242 s, set-up and tests included, with nothing else running on the machine; its values.csv is the same as that of commit 8789b69). Earlier runs took 28.3 minutes (commit d9e60d7, 1,700 s) to 33.0 minutes (commit 8789b69, 1,981 s), and 29.2 minutes for commit 7b74228, which had no model, logic or flow bench; what else ran on the machine during those runs was not recorded, except that the crossing runs ran beside that of commit eb4e437. Both configurations run at once and signoff/couvra.toml at 24 jobs (SIGNOFF_JOBS in the Makefile). signoff starts its runs in the order of the rows, which puts the 50 MS/s run last; with 24 jobs the seven whole-converter runs share the cores from the start, one ngspice thread each, instead of the longest waiting behind the short benches.
 
-CPU minutes of each bench at each corner on the extracted MDAC, from raw ngspice on copies of the decks of the CI run of commit 7b74228 with `/usr/bin/time` (user time), one run at a time for the short benches and six or seven at once for the whole converter. The model, logic and flow benches were measured by their own `signoff sim` runs on the working tree of 2026-12-21.
+CPU minutes of each bench at each corner on the extracted MDAC, from raw ngspice on copies of the decks of the CI run of commit 7b74228 with `/usr/bin/time` (user time), one run at a time for the short benches and six or seven at once for the whole converter. The logic and flow benches were measured by their own `signoff sim` runs on the working tree of 2026-12-21, and the model bench by its own runs on commit 9bee2e0, two corners at a time (ff_hot 3.83).
 
 | Bench | typ | ss_hot | ss_cold | ff_cold | Other points |
 |---|---|---|---|---|---|
@@ -100,7 +100,7 @@ CPU minutes of each bench at each corner on the extracted MDAC, from raw ngspice
 | noise | 1.1 | 0.9 | 1.8 | 1.0 | |
 | startup | 0.02 | 0.02 | 0.01 | 0.01 | |
 | offset | | | | | 0.29 for each of its 60 mismatch runs (one measured) |
-| model | 2.3 to 2.5 | 2.6 | 3.5 | 3.2 | block runs and the model in Icarus; also run by the cf_three_units fault |
+| model | 3.44 | 3.65 | 3.85 | 3.60 | two residue block runs (stage 1, stage 2), the threshold runs and the model in Icarus; also run by the cf_three_units fault |
 | logic | 0.04, no corners | | | | |
 | flow | 2.5 to 2.9, no corners | | | | 1.7 to 1.9 wall minutes on two threads |
 | comparator_time (outside CI) | 0.31 | | | | user time of its `signoff sim` run at typ (`make comparator-time`) |

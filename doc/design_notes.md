@@ -68,7 +68,7 @@ Longer devices in the NMOS boosters left their gain at 23 dB and pushed their do
 
 **Alternating decisions.** A q pull-up gated straight from a latch output formed its channel during the common-mode dip, and its capacitance then depended on q. It is now driven through two inverters, and the time bench repeats decisions and checks the held state.
 
-**Slow latch at ss_cold.** L = 0.13 um latch NMOS were very slow at ss_cold (reverse short-channel effect) and were moved to L = 0.25 um. The decision time at 1 mV overdrive is still 0.633 ns at ss_cold and 0.580 ns at ss_hot against the 0.5 ns budget (0.355 ns at typ, 0.239 ns at ff_cold; `make comparator-time` on the working tree of 2026-12-21 on commit 8789b69).
+**Slow latch at ss_cold.** L = 0.13 um latch NMOS were very slow at ss_cold (reverse short-channel effect) and were moved to L = 0.25 um. The decision time at 1 mV overdrive is still 0.633 ns at ss_cold and 0.580 ns at ss_hot against the 0.5 ns budget (0.355 ns at typ, 0.239 ns at ff_cold; `make comparator-time` on the working tree of 2026-12-21 on commit 8789b69). At ff_hot it is 0.352 ns (the same bench through `signoff sim build/couvra_comparator_time.toml comparator_time --corner ff_hot`, with the comparator and deck of commit 98750ca).
 
 **Ladder kickback.** With 1 pF per tap and 15 comparators the error before a strobe was 3.4 mV. 8 pF per tap brings it to 1.0 mV at most (k5).
 
@@ -196,7 +196,7 @@ The figures below come from `signoff run` of a copy of the drawn MDAC's configur
 
 ## Correction logic
 
-The logic bench (`signoff sim signoff/couvra.toml logic`, tb/couvra_logic_tb.sv) runs four copies of the real-number model, each driving its own copy of the correction RTL in Icarus. Every copy compares DOUT with the floor of the input's position among the 256 codes, on the fifth rising edge after the falling edge on which stage 1 holds the sample. Each runs a ramp of 2,048 samples over ±0.5 V, an eighth of a code apart and never on a code edge, and a 1,024-sample sine of 13 cycles at 0.49 V. The copies differ only in their stage thresholds (tests/cases/logic_offsets_*.txt). Gain, DAC step, flash thresholds and noise stay ideal, so that every code has one right value.
+The logic bench (`signoff sim signoff/couvra.toml logic`, tb/couvra_logic_tb.sv) runs five copies of the real-number model, each driving its own copy of the correction RTL in Icarus. Every copy compares DOUT with the floor of the input's position among the 256 codes, on the fifth rising edge after the falling edge on which stage 1 holds the sample. Each runs a ramp of 2,048 samples over ±0.5 V, an eighth of a code apart and never on a code edge, and a 1,024-sample sine of 13 cycles at 0.49 V. The first four differ only in their stage thresholds (tests/cases/logic_offsets_*.txt), and the fifth clocks its correction RTL 0.1 ns after the model's strobes. Gain, DAC step, flash thresholds and noise stay ideal, so that every code has one right value, and every comparator output is unknown for the model's default decision time of 0.633 ns after its strobe.
 
 | Copy | Stage comparator offsets | Failed samples |
 |---|---|---|
@@ -204,14 +204,16 @@ The logic bench (`signoff sim signoff/couvra.toml logic`, tb/couvra_logic_tb.sv)
 | typical offsets | -38 to +40 mV, mixed | 0 of 3,072 |
 | edge offsets a | ±120 mV on every comparator, signs mixed within and between stages | 0 of 3,072 |
 | edge offsets b | the signs of edge offsets a reversed | 0 of 3,072 |
+| late logic clock | none, correction RTL clocked 0.1 ns after the strobes | 0 of 3,072 |
 
-The ideal copy also runs the worked case. The codes 01 from every stage and 10 from the flash, forced into the RTL, give 10000000. The model gives the same codes and 10000000 at +1/4 code, and flash 01 with 01111111 at -1/4 code. The reset test drives the RTL with unknown inputs, asserts rst_n with the clock running, changes to random inputs after every edge, releases rst_n between edges, and marks every DOUT bit that is x or z at any check from two cycles into reset to 16 cycles after release. The bench prints failures (failed samples and worked-case checks plus the marked bits) and unknown_outputs. On the working tree of 2026-12-21 both were 0, in 2.4 CPU s.
+The ideal copy also runs the worked case. The codes 01 from every stage and 10 from the flash, forced into the RTL, give 10000000. The model gives the same codes and 10000000 at +1/4 code, and flash 01 with 01111111 at -1/4 code. The reset test drives the RTL with unknown inputs, asserts rst_n with the clock running, changes to random inputs after every edge, releases rst_n between edges, and marks every DOUT bit that is x or z at any check from two cycles into reset to 16 cycles after release. The bench prints failures (failed samples and worked-case checks plus the marked bits) and unknown_outputs. On commit 9bee2e0 both were 0, in 3.1 CPU s.
 
 Copies of the RTL and of the parameter files, each run with the same bench, show that the checks can fail.
 
 | Change | failures | unknown_outputs |
 |---|---|---|
-| stage 2 weighted as stage 3 (tests/faults/logic_stage2_weight.patch) | 7,494 | 0 |
+| stage 2 weighted as stage 3 (tests/faults/logic_stage2_weight.patch) | 9,554 | 0 |
+| stage 6's code registered on the rising edge straight from its comparators (s6 from code[6] in place of the falling-edge register) | 3,072 | 0 |
 | one more register after the add | 5,016 | 8 |
 | flash code built from t2 in place of t0 | 9,228 | 0 |
 | dout, s5 or the third falling-edge register left out of the reset | 8 | 8 |
@@ -220,7 +222,7 @@ Copies of the RTL and of the parameter files, each run with the same bench, show
 | edge offsets a at ±130 mV | 135 | 0 |
 | edge offsets a at ±140 mV | 376 | 0 |
 
-Redundancy therefore absorbs stage offsets up to Vref/4, and the bench sees one 0.1 mV beyond it. The planted fault was run on a patched copy of the tree (`signoff sim signoff/couvra.toml logic` there), where logic_bench failed with 7,494 and `make -B rtl` still built the adc bench's co-simulation.
+Redundancy therefore absorbs stage offsets up to Vref/4, and the bench sees one 0.1 mV beyond it. The first two rows ran on patched copies of commit 9bee2e0 (`signoff sim signoff/couvra.toml logic` there), and the others on the four-copy bench before the decision time was added. With four copies the planted fault gave 7,494, and `make -B rtl` still built the adc bench's co-simulation.
 
 **Parameter not handed on to the model.** Icarus 13 stops with "Unable to bind variable" when a module passes one of its own parameters to a string parameter of an instance, here the model's PARAM_FILE. The bench's top module sets each model's file with defparam.
 
@@ -228,7 +230,7 @@ Redundancy therefore absorbs stage offsets up to Vref/4, and the bench sees one 
 
 **Zero input on the transition.** The model's comparators decide on "greater than", so exactly 0 V leaves the flash's middle comparator low and gives 01111111, one code below the worked case. Zero is DOUT's 127/128 transition, so the model's half of the worked case is run a quarter code either side of it.
 
-**Capture edge not seen.** A copy that took stage 6's codes on the rising edge instead of the falling one passed. The model's comparators switch on their strobe edge itself, so a register on that edge still reads the decision of the previous strobe, which is the one that the falling-edge register passes on. The falling-edge capture is a margin against the comparators' delay after their strobe, which the model leaves out, so this bench cannot check it.
+**Capture edge not seen.** A copy that took stage 6's codes on the rising edge instead of the falling one passed, first with comparators that switched exactly on their strobe edge and again, with 0 failures on a patched copy of commit d6d935e, once they were unknown for their decision time. A register clocked by the strobing edge reads the previous decision, which holds until the new one arrives a decision time later, so it passes on the same decision as the falling-edge register for any decision time under half a period. Such a register depends on the comparators' delay for its hold time. The fifth copy clocks the correction RTL 0.1 ns after the strobes, within every measured decision time, so that it reads the code while the code is unknown, and that copy failed all 3,072 samples. The correct RTL passed with the clock 1, 6.25, 11.5 and 12 ns late, and the wrong-edge copy failed 871 samples at each of those lags, where it takes the next decision (copies of the bench with the lag changed, outside the repository).
 
 ### Stock flow
 
@@ -247,34 +249,42 @@ Five runs on the working tree of 2026-12-21 (flow/run.sh, `make flow` and the fl
 
 ## Model
 
-The real-number model (model/couvra_pipeline.sv) holds each stage's input when the stage's sampling phase ends, decides against the stage's two thresholds, and forms the residue gain·Vin - D·Vdac + Vos for the decision D = hi + lo - 1, with the stage's sampled noise added to the held input from a seeded normal generator. Stages 1, 3 and 5 and the flash act as CLK falls and stages 2, 4 and 6 as it rises, so the unchanged correction RTL gives DOUT with the latency of the transistor converter. The hi and lo comparators and the DAC select gates of the transistor stage give the same D. The model bench (`signoff sim signoff/couvra.toml model --corner CORNER`, model/bench.py) measures the parameters at the corner and then runs the model with the RTL in Icarus.
+The real-number model (model/couvra_pipeline.sv) holds each stage's input when the stage's sampling phase ends, decides against the stage's two thresholds, and forms the residue gain·Vin - D·Vdac + Vos for the decision D = hi + lo - 1, with the stage's sampled noise added to the held input from a seeded normal generator. Stages 1, 3 and 5 and the flash act as CLK falls and stages 2, 4 and 6 as it rises, so the unchanged correction RTL gives DOUT with the latency of the transistor converter. Every comparator output is unknown (x) from its strobe edge until the decision time has passed (DECISION_TIME, 0.633 ns unless set), and then takes the decision. The hi and lo comparators and the DAC select gates of the transistor stage give the same D. The model bench (`signoff sim signoff/couvra.toml model --corner CORNER`, model/bench.py) measures the parameters at the corner and then runs the model with the RTL in Icarus.
 
-| Parameters | Block run at the corner |
+| Parameters | Source at the corner |
 |---|---|
-| gain, Vdac, Vos for each decision | stage 1 with stage 2 and a sampling network as load (benches/model_residue.sp), nine inputs after four cycles at zero, three for each decision, read as the residue bench reads them, a line fitted for each decision; Vos is the line's value at zero for D = 0 and is shared, so the other lines give the DAC steps; all six stages get these values |
-| thresholds of the 15 comparators | each comparator alone in its converter position (benches/model_comparators.sp), stage 1 at the 0.6 V input common mode, stages 2 to 6 and the flash at the output common mode of the residue run, all fifteen bisected at once to 0.25 mV; once with nominal devices and once with the kit's MOS mismatch sections and the header's fixed seed, whose thresholds go into the model |
+| gain, Vdac, Vos of stage 1 for each decision | stage 1 with stage 2 and a sampling network as load (benches/model_residue.sp), nine inputs after four cycles at zero, three for each decision, read as the residue bench reads them, a line fitted for each decision (meas/stagefit.py); Vos is the line's value at zero for D = 0 and is shared, so the other lines give the DAC steps |
+| gain, Vdac, Vos of stages 2 to 6 | stage 2 in the position of stages 2 to 6 (benches/model_residue_stage2.sp), with stage 3 and a sampling network as load, its input at k3 (0.5375 V) through 770 ohm per side, which is stage 1's closed-loop output resistance 1/(beta·gm) in amplify at typ; the same nine inputs, reading and fit as for stage 1 |
+| thresholds of the 15 comparators | each comparator alone in its converter position (benches/model_comparators.sp), stage 1 at the 0.6 V input common mode, stages 2 to 6 and the flash at the output common mode of the stage 1 run, all fifteen bisected at once to 0.25 mV; once with nominal devices and once with the kit's MOS mismatch sections and the header's fixed seed, whose thresholds go into the model |
 | sampled noise | top-plate kT/C, 2kT(Cs + Cf + Cp)/(Cs + Cf)^2, with the array from its units (unit capacitance from a charged unit in the threshold deck) and Cp from the netlist's capacitors on the summing node; an estimate that leaves out the devices' own capacitance |
+| decision time | a fixed figure for each corner, the comparator's decision time at 1 mV overdrive from `make comparator-time` (Comparator, flash and ladder) |
 
-The model then runs a 2^16-sample sine 3 % over full scale for the histogram, whose DNL is referred to the sine's code density (meas/histogram.py), the adc bench's 64-sample record (7 cycles, -1 dBFS, 40 MS/s) for SNDR, and 2047 cycles in 4096 samples (19.99 MHz) for SFDR. Each command below ran on the working tree of 2026-12-21.
+The decision time is not measured by the bench, because no code of the model changes while it stays under half a clock period, and the deck would add about 0.3 CPU minutes a corner. The model then runs a 2^16-sample sine 3 % over full scale for the histogram, whose DNL is referred to the sine's code density (meas/histogram.py), the adc bench's 64-sample record (7 cycles, -1 dBFS, 40 MS/s) for SNDR, and 2047 cycles in 4096 samples (19.99 MHz) for SFDR. The figures below are from `signoff sim signoff/couvra.toml model --corner typ,ss_cold -j 2`, the same with ss_hot,ff_cold, and `--corner ff_hot` alone, all on commit 9bee2e0.
 
-| Figure | typ | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| dnl_lsb | 0.070 | 0.317 | 0.294 | 0.083 |
-| missing_codes | 0 | 0 | 0 | 0 |
-| sndr_db | 48.25 | 48.84 | 48.31 | 48.15 |
-| sfdr_db | 68.05 | 58.21 | 54.62 | 67.54 |
-| gain for D = -1, 0, +1 | 1.9983, 2.0006, 1.9977 | 1.9913, 1.9944, 1.9910 | 1.9872, 1.9979, 1.9836 | 1.9984, 1.9995, 1.9983 |
-| Vdac for D = -1, +1 (V) | 0.49865, 0.49842 | 0.49700, 0.49692 | 0.49604, 0.49552 | 0.49849, 0.49834 |
-| Vos (mV) | -0.106 | -0.092 | -0.138 | -0.106 |
-| output common mode (V) | 0.5377 | 0.5460 | 0.5568 | 0.5334 |
-| nominal thresholds, stage 1, stages 2 to 6, flash (mV) | ±127.4, ±123.4, ±253.6 | ±126.4, ±117.6, ±240.6 | ±126.4, ±105.9, ±220.6 | ±128.1, ±126.9, ±261.6 |
-| offsets of the 15 comparators, seed 1 (mV) | -15.5 to +16.3 | -17.3 to +15.8 | -15.3 to +14.0 | -15.3 to +16.5 |
-| sampled noise estimate (uV rms) | 149.5 | 158.6 | 135.7 | 150.8 |
-| CPU minutes | 2.49 | 2.64 | 3.51 | 3.24 |
+| Figure | typ | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| dnl_lsb | 0.076 | 0.268 | 0.282 | 0.080 | 0.332 |
+| missing_codes | 0 | 0 | 0 | 0 | 0 |
+| sndr_db | 48.28 | 49.17 | 48.30 | 48.29 | 48.68 |
+| sfdr_db | 68.08 | 58.14 | 54.68 | 67.85 | 60.82 |
+| stage 1 gain for D = -1, 0, +1 | 1.9983, 2.0006, 1.9977 | 1.9913, 1.9944, 1.9910 | 1.9872, 1.9979, 1.9836 | 1.9984, 1.9994, 1.9983 | 1.9916, 1.9926, 1.9915 |
+| stage 1 Vdac for D = -1, +1 (V) | 0.49865, 0.49842 | 0.49700, 0.49692 | 0.49604, 0.49552 | 0.49849, 0.49834 | 0.49675, 0.49660 |
+| stage 1 Vos (mV) | -0.106 | -0.092 | -0.138 | -0.106 | -0.109 |
+| stage 1 output common mode (V) | 0.5377 | 0.5460 | 0.5568 | 0.5334 | 0.5291 |
+| stages 2 to 6 gain for D = -1, 0, +1 | 1.9985, 2.0002, 1.9981 | 1.9917, 1.9944, 1.9913 | 1.9875, 1.9991, 1.9848 | 1.9983, 1.9993, 1.9983 | 1.9918, 1.9926, 1.9917 |
+| stages 2 to 6 Vdac for D = -1, +1 (V) | 0.49876, 0.49856 | 0.49710, 0.49697 | 0.49605, 0.49558 | 0.49850, 0.49836 | 0.49682, 0.49666 |
+| stages 2 to 6 Vos (mV) | -0.302 | -0.322 | -0.351 | -0.268 | -0.298 |
+| stage 2 output common mode (V) | 0.5372 | 0.5445 | 0.5556 | 0.5338 | 0.5292 |
+| farthest point from its line, stage 1, stage 2 (mV) | 0.24, 0.20 | 0.24, 0.23 | 0.94, 1.00 | 0.10, 0.08 | 0.08, 0.07 |
+| nominal thresholds, stage 1, stages 2 to 6, flash (mV) | ±127.4, ±123.4, ±253.6 | ±126.4, ±117.6, ±240.6 | ±126.4, ±105.9, ±220.6 | ±128.1, ±126.9, ±261.6 | ±127.6, ±129.9, ±265.6 |
+| offsets of the 15 comparators, seed 1 (mV) | -15.5 to +16.2 | -17.2 to +15.8 | -15.2 to +14.0 | -15.2 to +16.5 | -21.5 to +20.2 |
+| sampled noise estimate (uV rms) | 149.5 | 158.6 | 135.7 | 150.8 | 176.2 |
+| decision time (ns) | 0.355 | 0.580 | 0.633 | 0.239 | 0.352 |
+| CPU minutes | 3.44 | 3.65 | 3.85 | 3.60 | 3.83 |
 
-The CPU minutes include the Icarus runs and were taken with other simulations on the machine, and the residue run takes three quarters of them. At ss_cold the output common mode sits 19 mV above k3, the stage thresholds fall to ±105.9 mV (design review D4), and SFDR falls to 54.6 dB, under the 58 dB stretch row, with the largest gain errors of the four corners.
+The model's SNDR at typ is 0.89 dB above the transistor converter's 47.39 dB. Stage 2's lines differ from stage 1's by at most 0.0012 in gain and 0.14 mV in Vdac, and its Vos is 0.16 to 0.23 mV further negative. The zero inputs before the first measured one still move by 0.19 mV (stage 1) and 0.14 mV (stage 2) from one cycle to the next at typ, so the two Vos figures are known to about 0.2 mV, 0.03 LSB at the input. The CPU minutes include the Icarus runs and were taken two corners at a time (ff_hot alone). The two residue runs take 87 to 101 s each, about 85 % of the bench, so the stage 2 run adds 1.4 to 1.6 CPU minutes a corner. On the same machine the bench of commit 98750ca, without it, took 1.8 CPU minutes at typ (user time of its `signoff sim` run). At ss_cold the output common mode sits 19 mV above k3 after stage 1 and 18 mV after stage 2, the stage thresholds fall to ±105.9 mV (design review D4), and SFDR falls to 54.7 dB, under the 58 dB stretch row, with the largest gain errors of the five corners.
 
-The Cf fault (tests/faults/cf_three_units.patch) was run on a patched copy of the tree after `make deps rtl layout extracted` there. Its extraction has 3 of the 8 units of each summing node on the feedback plate. The fitted gain was 2.661 to 2.665 at typ and 2.646 to 2.655 at ss_hot, and dnl_lsb read 1.404 at typ and 1.758 at ss_hot (SNDR 19.8 and 19.7 dB), so the row fails. The gain error makes the transfer non-monotonic rather than skip codes, so missing_codes stays 0.
+The Cf fault (tests/faults/cf_three_units.patch) was run on a patched copy of the tree after `make deps rtl layout extracted` there. Its extraction has 3 of the 8 units of each summing node on the feedback plate. On commit 9bee2e0 the fitted gain was 2.661 to 2.665 in both block runs at typ, and dnl_lsb read 1.447 (SNDR 19.8 dB), so the row fails. Before the stage 2 run was added, the gain was 2.661 to 2.665 at typ and 2.646 to 2.655 at ss_hot, and dnl_lsb read 1.404 at typ and 1.758 at ss_hot (SNDR 19.8 and 19.7 dB). The gain error makes the transfer non-monotonic rather than skip codes, so missing_codes stays 0.
 
 **Parameter file in Icarus.** Icarus 13 cannot pass a module's parameter on to the model's string parameter PARAM_FILE. The bench compiles the model once a corner with the file's path as a macro literal.
 

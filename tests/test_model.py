@@ -147,15 +147,29 @@ def test_mismatch_header_swaps_both_mos_sections():
         bench.mismatch_header("* no corner\n")
 
 
+def lines(gain, step, offset):
+    return {f"{kind}_{name}": value for kind, value in (("gain", gain), ("vdac", step), ("vos", offset))
+            for name in ("m1", "0", "p1")}
+
+
 def test_thresholds_go_to_their_stages_and_flash_comparators():
-    stage = {f"{kind}_{name}": value for kind, value in (("gain", 2.0), ("vdac", 0.5), ("vos", 0.0))
-             for name in ("m1", "0", "p1")}
+    stage = lines(2.0, 0.5, 0.0)
     thresholds = [(index + 1) / 1000 for index in range(15)]
-    values = bench.parameters(stage, 0.5, thresholds, 1e-4)
+    values = bench.parameters(stage, stage, 0.5, thresholds, 1e-4)
     assert (values["thhi_1"], values["thlo_1"]) == (0.001, 0.002)
     assert (values["thhi_6"], values["thlo_6"]) == (0.011, 0.012)
     assert (values["flash_1"], values["flash_2"], values["flash_3"]) == (0.013, 0.014, 0.015)
     assert values["noise_4"] == 1e-4 and len(values) == 76
+
+
+@pytest.mark.parametrize("first, later", [(lines(1.99, 0.498, -1e-4), lines(1.97, 0.495, 2e-4)),
+                                          (lines(1.97, 0.495, 2e-4), lines(1.99, 0.498, -1e-4))])
+def test_stage_1_keeps_its_own_lines_and_stage_2_serves_the_rest(first, later):
+    values = bench.parameters(first, later, 0.5, [0.0] * 15, 0.0)
+    for name in ("m1", "0", "p1"):
+        assert [values[f"gain_{stage}_{name}"] for stage in range(1, 7)] == [first["gain_m1"]] + [later["gain_m1"]] * 5
+        assert [values[f"vos_{stage}_{name}"] for stage in range(1, 7)] == [first["vos_0"]] + [later["vos_0"]] * 5
+        assert [values[f"vdac_{stage}_{name}"] for stage in range(1, 7)] == [first["vdac_p1"]] + [later["vdac_p1"]] * 5
 
 
 def test_comparator_deck_order_matches_the_bench():
@@ -166,3 +180,37 @@ def test_comparator_deck_order_matches_the_bench():
     pairs.update({f"s{stage}_lo": "k2 k4" for stage in range(2, 7)})
     for number, name in enumerate(bench.COMPARATORS, 1):
         assert f"x{number} ip{number} in{number} {pairs[name]} clk q{number}" in deck
+
+
+def strobed(folder, decision_time):
+    """Every change of hi, lo and t after the first two strobes, as {time: (hi, lo, t)}."""
+    binary = folder / "decision.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", f"-DDECISION_TIME={decision_time}", "-s", "decision_time_tb",
+                    "-o", str(binary), "model/couvra_pipeline.sv", "tests/cases/decision_time_tb.sv"], check=True)
+    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    changes = {}
+    for fields in (line.split() for line in ran.stdout.splitlines()):
+        if len(fields) == 4 and fields[0][0].isdigit():
+            changes[round(float(fields[0]), 3)] = tuple(fields[1:])
+    return ran, changes
+
+
+@pytest.mark.parametrize("decision_time", [0.355, 0.71])
+def test_comparators_are_unknown_until_their_decision_time(tmp_path, decision_time):
+    # vin 0.3 V: stage 1 decides +1 as CLK falls at 12.5 ns, stage 2 0 on its 0.1 V as CLK rises at 25 ns
+    ran, changes = strobed(tmp_path, decision_time)
+    assert ran.returncode == 0, ran.stderr
+    decided = round(12.5 + decision_time, 3)
+    assert [moment for moment in changes if 12.5 <= moment <= 25 + decision_time] == [12.5, decided, 25.0,
+                                                                                      round(25 + decision_time, 3)]
+    assert changes[12.5][0][-1] == "x" and changes[12.5][2] == "xxx"
+    assert changes[decided][0][-1] == "1" and changes[decided][1][-1] == "1" and changes[decided][2] == "001"
+    assert changes[25.0][0][-2] == "x" and changes[25.0][1][-2] == "x"
+    later = changes[round(25 + decision_time, 3)]
+    assert later[0][-2] == "0" and later[1][-2] == "1"
+
+
+def test_negative_decision_time_is_fatal(tmp_path):
+    ran, _ = strobed(tmp_path, -0.1)
+    assert ran.returncode != 0
+    assert "FATAL" in ran.stdout + ran.stderr

@@ -77,6 +77,10 @@ option noopac
 
 set broken = 0
 set lowest = 200
+set foldmin = 10
+set foldmax = -10
+set sourcemin = 10
+set sourcemax = -10
 foreach k 0 1 2
   * the residue extremes mean nothing once the zero level has failed its checks
   if $broken > 0
@@ -101,6 +105,35 @@ foreach k 0 1 2
   let res1 = v(o1p) - v(o1n)
   let res6 = v(o6p) - v(o6n)
   echo "level $k: residue $&res1 V (stage 1), $&res6 V (last stage)"
+
+  * stack levels, folding nodes above vss and cascode sources under vdd
+  let fold = vector(4)
+  let fold[0] = v(xmdac1.xota.fp)
+  let fold[1] = v(xmdac1.xota.fn)
+  let fold[2] = v(xmdac6.xota.fp)
+  let fold[3] = v(xmdac6.xota.fn)
+  let source = vector(4)
+  let source[0] = v(vdd) - v(xmdac1.xota.tp)
+  let source[1] = v(vdd) - v(xmdac1.xota.tn)
+  let source[2] = v(vdd) - v(xmdac6.xota.tp)
+  let source[3] = v(vdd) - v(xmdac6.xota.tn)
+  echo "level $k: folding nodes $&fold V, cascode sources $&source V under vdd"
+  let edge = vecmin(fold)
+  if edge < $foldmin
+    set foldmin = "$&edge"
+  end
+  let edge = vecmax(fold)
+  if edge > $foldmax
+    set foldmax = "$&edge"
+  end
+  let edge = vecmin(source)
+  if edge < $sourcemin
+    set sourcemin = "$&edge"
+  end
+  let edge = vecmax(source)
+  if edge > $sourcemax
+    set sourcemax = "$&edge"
+  end
 
   if $k = 0
     * output common mode and output-stack saturation
@@ -239,6 +272,10 @@ if $broken > 0
   echo "ota_ugf_mhz = 0"
 else
   echo "ota_gain_db = $lowest"
+  echo "fold_level_min_v = $foldmin"
+  echo "fold_level_max_v = $foldmax"
+  echo "source_level_min_v = $sourcemin"
+  echo "source_level_max_v = $sourcemax"
 end
 .endc
 .end

@@ -2,8 +2,14 @@
 
 * input pair and tail
 xm0 ts vbps vdd vdd sg13_lv_pmos w=224u l=0.3u ng=20 $ 37 times xmb4, 434 uA at typ, 0.15 V left between vdd and the input sources at ss_cold
-xm1 fn inp ts ts sg13_lv_pmos w=61.6u l=0.13u ng=14 $ 3.2 mS at typ for 250 MHz at ss_cold and ss_hot on the extracted mdac
-xm2 fp inn ts ts sg13_lv_pmos w=61.6u l=0.13u ng=14 $ matches xm1
+xm1 n1 inp ts ts sg13_lv_pmos w=61.6u l=0.13u ng=14 $ 3.2 mS at typ for 250 MHz at ss_cold and ss_hot on the extracted mdac
+xm2 n2 inn ts ts sg13_lv_pmos w=61.6u l=0.13u ng=14 $ matches xm1
+
+* input cascodes
+* Gates on vss hold the pair's drains one source-gate voltage up, 0.2 V or more under its
+* sources, and keep the short pair's output resistance off the folding nodes.
+xm1c fn vss n1 n1 sg13_lv_pmos w=64u l=0.3u ng=8 $ 1.4 dB of gain at the residue extremes at ss_hot
+xm2c fp vss n2 n2 sg13_lv_pmos w=64u l=0.3u ng=8 $ matches xm1c
 
 * folding current sinks, all under common-mode control
 xm3 fp cmg vss vss sg13_lv_nmos w=210u l=0.5u ng=35 $ half the tail plus one output branch, 325 uA and 0.46 pF of gate at typ
@@ -24,38 +30,38 @@ xmb2 vbpt vbpt vdd vdd sg13_lv_pmos w=17u l=0.5u ng=2 $ 10 uA reference for the 
 xmb3 vbps ib vss vss sg13_lv_nmos w=5u l=0.5u ng=1 $ 10 uA copy
 xmb4 vbps vbps vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1 $ 1/37 of xm0
 xmb5 vbpc ib vss vss sg13_lv_nmos w=5u l=0.5u ng=1 $ 10 uA copy
-xmb6 vbpc vbpc vdd vdd sg13_lv_pmos w=2.4u l=0.3u ng=1 $ cascode bias of the cmfb replica only
+xmb6 vbpc vbpc vdd vdd sg13_lv_pmos w=2.9u l=0.5u ng=1 $ about 4.5 times xrc's density, which puts rtp 0.15 to 0.18 V under vdd at 100 C
 xmb7 gc vbpt vdd vdd sg13_lv_pmos w=17u l=0.5u ng=2 $ copy of xmb2, 15 uA at typ
-xmb8 gc gc xref vss sg13_lv_nmos w=2u l=0.5u ng=1 $ gc one vgs above xref, for the replica cascode
-xrb1 xref vss vss rppd w=1u l=40u $ folding nodes at 0.14 V (typ), 0.11 V (ss_cold), 0.17 V (ss_hot), tracking the ptat ib
+xmb8 gc gc vss vss sg13_lv_nmos w=1.2u l=0.5u ng=1 $ about 7 times xrn's density, which puts rfp 0.17 to 0.18 V above vss at 100 C
 
 * nmos cascode gain boost
 * the boosters must cross unity well above the 120 MHz closed-loop crossing to keep their doublet out of it
-xs1p lp fp vss lp sg13_lv_pmos w=8u l=0.13u ng=2 $ level shift of fp, 20 uA for a pole near 1 GHz
+xs1p lp fp vss lp sg13_lv_pmos w=16u l=0.13u ng=4 $ level shift of fp, wide for a small shift that leaves the booster pair its drain margin
 xs2p lp vbpt vdd vdd sg13_lv_pmos w=34u l=0.5u ng=4 $ twice xmb2, 26 uA at typ
-xs1n ln fn vss ln sg13_lv_pmos w=8u l=0.13u ng=2 $ matches xs1p
+xs1n ln fn vss ln sg13_lv_pmos w=16u l=0.13u ng=4 $ matches xs1p
 xs2n ln vbpt vdd vdd sg13_lv_pmos w=34u l=0.5u ng=4 $ matches xs2p
-xs1r lr xref vss lr sg13_lv_pmos w=8u l=0.13u ng=2 $ same shift of xref
+xs1r lr rfp vss lr sg13_lv_pmos w=16u l=0.13u ng=4 $ same shift of the replica's folding level
 xs2r lr vbpt vdd vdd sg13_lv_pmos w=34u l=0.5u ng=4 $ matches xs2p
-xa1p gp lp bp vss sg13_lv_nmos w=12u l=1u ng=2 $ 33 uA at typ into the cascode gate
-xa2p dp lr bp vss sg13_lv_nmos w=12u l=1u ng=2 $ matches xa1p
+xa1p gp lp bp vss sg13_lv_nmos w=24u l=1u ng=4 $ 33 uA at typ into the cascode gate, ic about 2 at 100 C
+xa2p dp lr bp vss sg13_lv_nmos w=24u l=1u ng=4 $ matches xa1p
 xa3p gp dp vdd vdd sg13_lv_pmos w=52u l=1u ng=4 $ mirror load, long for gain
 xa4p dp dp vdd vdd sg13_lv_pmos w=52u l=1u ng=4 $ matches xa3p
 xa5p bp ib vss vss sg13_lv_nmos w=30u l=0.5u ng=4 $ 67 uA tail at typ
-xa1n gn ln bn vss sg13_lv_nmos w=12u l=1u ng=2 $ matches xa1p
-xa2n dn lr bn vss sg13_lv_nmos w=12u l=1u ng=2 $ matches xa1p
+xa1n gn ln bn vss sg13_lv_nmos w=24u l=1u ng=4 $ matches xa1p
+xa2n dn lr bn vss sg13_lv_nmos w=24u l=1u ng=4 $ matches xa1p
 xa3n gn dn vdd vdd sg13_lv_pmos w=52u l=1u ng=4 $ matches xa3p
 xa4n dn dn vdd vdd sg13_lv_pmos w=52u l=1u ng=4 $ matches xa3p
 xa5n bn ib vss vss sg13_lv_nmos w=30u l=0.5u ng=4 $ matches xa5p
 
 * replica of one half at 1/16
-* its gate voltage is what the sinks need at the end of amplify, with its drain held at xref
-* like the folding nodes, so the cmfb reference follows the corner
+* Its gate voltage is what the sinks need at the end of amplify. Its sink and source sit at
+* the folding and cascode-source levels, which xmb8 and xmb6 set as gate-voltage differences,
+* and the boosters hold the real folding nodes and cascode sources on rfp and rtp.
 xrt rts vbps vdd vdd sg13_lv_pmos w=7u l=0.3u ng=1 $ 1/32 of xm0, half the tail at 1/16
 xri cmr vcmi rts rts sg13_lv_pmos w=4u l=0.13u ng=1 $ one finger of xm1 at the summing-node level, so the tail copy sees the tail's drain voltage
 xro rtp vbpt vdd vdd sg13_lv_pmos w=9.69u l=0.5u ng=1 $ 1/16 of xm9
-xrc cmr vbpc rtp vdd sg13_lv_pmos w=7.5u l=0.13u ng=1 $ 1/16 of xm7
-xrn cmr gc rfp vss sg13_lv_nmos w=3.6u l=0.5u ng=1 $ 24 uA near the density of xmb8, so rfp lands on xref
+xrc cmr vbpc rtp vdd sg13_lv_pmos w=9.7u l=0.5u ng=1 $ xm9's density and xmb6's length, so that the two set rtp
+xrn cmr gc rfp vss sg13_lv_nmos w=13u l=0.5u ng=2 $ xm3's density and xmb8's length, so that the two set rfp
 xrs rfp cmr vss vss sg13_lv_nmos w=12.4u l=0.5u ng=2 $ 1/17 of xm3, which centres the extracted common mode on k3 (3 mV lower)
 
 * switched-capacitor common-mode feedback
@@ -82,25 +88,21 @@ xmr7 rbp ps cmr vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ same as xmr5
 xmr8 rbn ps cmr vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ matches xmr7
 
 * pmos cascode gain boost
-* tp is held one ptat drop under vdd, 0.12 V at typ and 0.14 V at ss_hot, so that xm9 stays
-* saturated and xm7 keeps the rest of the headroom at the residue extremes
 xq1p vdd tp up vss sg13_lv_nmos w=1u l=0.5u ng=1 $ level shift down, so the pair's tail keeps 0.2 V at ss_hot
 xq2p up ib vss vss sg13_lv_nmos w=5u l=0.5u ng=1 $ 10 uA
 xq1n vdd tn un vss sg13_lv_nmos w=1u l=0.5u ng=1 $ matches xq1p
 xq2n un ib vss vss sg13_lv_nmos w=5u l=0.5u ng=1 $ matches xq2p
-xrr vdd pref vss rppd w=1u l=31u $ about 8 kohm with 10 uA
-xq3r pref ib vss vss sg13_lv_nmos w=5u l=0.5u ng=1 $ 10 uA
-xq1r vdd pref ur vss sg13_lv_nmos w=1u l=0.5u ng=1 $ same shift of pref
+xq1r vdd rtp ur vss sg13_lv_nmos w=1u l=0.5u ng=1 $ same shift of the replica's cascode source
 xq2r ur ib vss vss sg13_lv_nmos w=5u l=0.5u ng=1 $ matches xq2p
-xc1p hp up bqp vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ 20 uA, 25 dB of boost at ss_hot, fast enough for the large step
-xc2p dqp ur bqp vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ matches xc1p
+xc1p hp up bqp vdd sg13_lv_pmos w=18u l=0.5u ng=4 $ 16 uA at typ, wide so that the tail keeps its drain margin at ff_hot
+xc2p dqp ur bqp vdd sg13_lv_pmos w=18u l=0.5u ng=4 $ matches xc1p
 xc3p hp dqp vss vss sg13_lv_nmos w=4u l=1u ng=1 $ mirror load, long for gain
 xc4p dqp dqp vss vss sg13_lv_nmos w=4u l=1u ng=1 $ matches xc3p
-xc5p bqp vbpt vdd vdd sg13_lv_pmos w=68u l=0.5u ng=8 $ four times xmb2 for 40 uA
-xc1n hn un bqn vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ matches xc1p
-xc2n dqn ur bqn vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ matches xc1p
+xc5p bqp vbpt vdd vdd sg13_lv_pmos w=41u l=0.5u ng=5 $ 2.4 times xmb2 for 32 uA
+xc1n hn un bqn vdd sg13_lv_pmos w=18u l=0.5u ng=4 $ matches xc1p
+xc2n dqn ur bqn vdd sg13_lv_pmos w=18u l=0.5u ng=4 $ matches xc1p
 xc3n hn dqn vss vss sg13_lv_nmos w=4u l=1u ng=1 $ matches xc3p
 xc4n dqn dqn vss vss sg13_lv_nmos w=4u l=1u ng=1 $ matches xc3p
-xc5n bqn vbpt vdd vdd sg13_lv_pmos w=68u l=0.5u ng=8 $ matches xc5p
+xc5n bqn vbpt vdd vdd sg13_lv_pmos w=41u l=0.5u ng=5 $ matches xc5p
 
 .ends couvra_ota

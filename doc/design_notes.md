@@ -148,6 +148,18 @@ The linear settling time is 6.3 time constants at β·f_u of 105 MHz (β 0.416, 
 
 The stage stays under its 1.5 mW, and the converter would draw about 9.4 mW at typ with the clock generator's reset drivers.
 
+### Amplify as built
+
+The figures in this section come from copies of the loop deck of `signoff sim signoff/couvra.toml loop --schematic` with each OTA variant put in its place and the devices' operating points printed, run under ngspice outside the project tree, one corner a run. The transient checks used the same deck's 10 cycles with a 50 ps step and, where it says so, ideal switches that empty stage 2's plates in the gap before it samples (an exploration stand-in for the reset, not a circuit of the project).
+
+**Levels at 0.15 V cost unity-gain frequency.** With the replica levels sized for the budget's 0.150 V (xmb8 1.8 um, xmb6 3.6 um), fp sat at 0.139 V and VDD - tp at 0.131 V at ss_hot, and ota_ugf fell from 300 to 281 MHz at typ and from 250 to 233 MHz at ss_hot. At that level the sink runs 20 mV into triode, and near the crossing, where the boosters have little gain left, its lower output resistance takes a larger share of the input pair's signal current away from the cascode. The diodes went to 1.2 um (xmb8) and 2.9 um (xmb6), which puts fp at 0.176 V (ss_hot) and 0.180 V (ff_hot) and VDD - tp at 0.151 and 0.176 V, and gives ota_ugf back (254 MHz at ss_hot, 256 MHz at ss_cold). The gain at the residue extremes moved by under 0.5 dB between 0.15 and 0.18 V, as the runs with ideal level sources had shown.
+
+**Booster width against booster speed.** The budget's NMOS booster pair of 36/1 um at 52 uA with 20 uA followers lost 17 MHz of ota_ugf at typ, because its gate capacitance on lp and the lower follower current slowed the booster, and gave no gain back at the extremes. Pairs of 12/1.5, 18/1.5 and 24/2 um raised the lowest gain at ff_hot by 0.8 to 1.4 dB and cost 5 to 10 % of ota_ugf. A pair of 24/1 um at the old current raised ota_ugf to 313 MHz at typ and 264 MHz at ss_hot with the same gain, so it was kept. The wider level-shift followers (16/0.13 um) give the booster pair 0.1 V of drain margin at ff_hot, against 0.05 V before. The PMOS booster's tail was in triode at ff_hot (0.11 V), and a pair of 18/0.5 um at 32 uA cured that, with no change of the gain at the extremes.
+
+**Where the gain at the extremes goes.** At ff_hot and the low end of the swing the NMOS cascode has 0.12 V across it and gm·ro of 4, and the sink's and the input device's output resistances give the folding node 1.2 kohm. A hand model from the printed gm and gds (ro of every stack device, booster gains from their pairs) follows the runs within 2 to 4 dB and shows the NMOS half of the low output as the limit. Doubling a booster's gain (pair length 1 to 2 um) moved the measured gain by only 1.4 dB, because the other output's halves then limit. An ideal 10.8 uA bias in place of the constant-gm generator's 16 uA at ff_hot raised the lowest gain by 2.3 dB, so the generator's 1.45-fold current at that corner is part of the loss.
+
+**Input cascodes.** PMOS cascodes between the input pair and the folding nodes, with their gates on vss, take the short input devices' output resistance off the folding nodes. They raised the lowest gain by 1.1 dB at ss_hot and 0.5 dB at ff_hot and the loop's phase margin by 4 degrees, for 1 % of ota_ugf and no current.
+
 ## Comparator, flash and ladder
 
 **Decision bench always decided one way.** With 1 pF per tap, the ladder kick of about 5 mV against the 50 ohm signal source moved the threshold by over 1 mV. The time bench now feeds the threshold pair like the signal, and the taps have 8 pF.

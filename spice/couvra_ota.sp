@@ -12,8 +12,8 @@ xm1c fn vss n1 n1 sg13_lv_pmos w=64u l=0.3u ng=8 $ 1.4 dB of gain at the residue
 xm2c fp vss n2 n2 sg13_lv_pmos w=64u l=0.3u ng=8 $ matches xm1c
 
 * folding current sinks, all under common-mode control
-xm3 fp cmg vss vss sg13_lv_nmos w=420u l=1u ng=70 $ half the tail plus one output branch, 325 uA at typ; long, because its output resistance sets the folding node's and the share of signal current lost there near the crossing
-xm4 fn cmg vss vss sg13_lv_nmos w=420u l=1u ng=70 $ matches xm3
+xm3 fp cmg vss vss sg13_lv_nmos w=210u l=0.5u ng=35 $ half the tail plus one output branch, 325 uA and 0.46 pF of gate at typ
+xm4 fn cmg vss vss sg13_lv_nmos w=210u l=0.5u ng=35 $ matches xm3
 
 * output branch
 xm5 outp gp fp vss sg13_lv_nmos w=48u l=0.3u ng=8 $ 108 uA at typ, short for a fast fp pole, wide so that 0.14 V holds it at 100 C
@@ -36,19 +36,19 @@ xmb8 gc gc vss vss sg13_lv_nmos w=1.2u l=0.5u ng=1 $ about 7 times xrn's density
 
 * nmos cascode gain boost
 * the boosters must cross unity well above the 120 MHz closed-loop crossing to keep their doublet out of it
-xs1p lp fp vss lp sg13_lv_pmos w=24u l=0.13u ng=6 $ level shift of fp, wide for a small shift that leaves the booster pair its drain margin
+xs1p lp fp vss lp sg13_lv_pmos w=16u l=0.13u ng=4 $ level shift of fp, wide for a small shift that leaves the booster pair its drain margin
 xs2p lp vbpt vdd vdd sg13_lv_pmos w=34u l=0.5u ng=4 $ twice xmb2, 26 uA at typ
-xs1n ln fn vss ln sg13_lv_pmos w=24u l=0.13u ng=6 $ matches xs1p
+xs1n ln fn vss ln sg13_lv_pmos w=16u l=0.13u ng=4 $ matches xs1p
 xs2n ln vbpt vdd vdd sg13_lv_pmos w=34u l=0.5u ng=4 $ matches xs2p
-xs1r lr rfp vss lr sg13_lv_pmos w=24u l=0.13u ng=6 $ same shift of the replica's folding level
+xs1r lr rfp vss lr sg13_lv_pmos w=16u l=0.13u ng=4 $ same shift of the replica's folding level
 xs2r lr vbpt vdd vdd sg13_lv_pmos w=34u l=0.5u ng=4 $ matches xs2p
-xa1p gp lp bp vss sg13_lv_nmos w=45u l=1.25u ng=9 $ 33 uA at typ into the cascode gate, ic about 1; 1.5 um put the booster's doublet into the crossing
-xa2p dp lr bp vss sg13_lv_nmos w=45u l=1.25u ng=9 $ matches xa1p
+xa1p gp lp bp vss sg13_lv_nmos w=24u l=1u ng=4 $ 33 uA at typ into the cascode gate, ic about 2 at 100 C
+xa2p dp lr bp vss sg13_lv_nmos w=24u l=1u ng=4 $ matches xa1p
 xa3p gp dp vdd vdd sg13_lv_pmos w=52u l=1u ng=4 $ mirror load, long for gain
 xa4p dp dp vdd vdd sg13_lv_pmos w=52u l=1u ng=4 $ matches xa3p
 xa5p bp ib vss vss sg13_lv_nmos w=30u l=0.5u ng=4 $ 67 uA tail at typ
-xa1n gn ln bn vss sg13_lv_nmos w=45u l=1.25u ng=9 $ matches xa1p
-xa2n dn lr bn vss sg13_lv_nmos w=45u l=1.25u ng=9 $ matches xa1p
+xa1n gn ln bn vss sg13_lv_nmos w=24u l=1u ng=4 $ matches xa1p
+xa2n dn lr bn vss sg13_lv_nmos w=24u l=1u ng=4 $ matches xa1p
 xa3n gn dn vdd vdd sg13_lv_pmos w=52u l=1u ng=4 $ matches xa3p
 xa4n dn dn vdd vdd sg13_lv_pmos w=52u l=1u ng=4 $ matches xa3p
 xa5n bn ib vss vss sg13_lv_nmos w=30u l=0.5u ng=4 $ matches xa5p
@@ -62,7 +62,7 @@ xri cmr vcmi rts rts sg13_lv_pmos w=4u l=0.13u ng=1 $ one finger of xm1 at the s
 xro rtp vbpt vdd vdd sg13_lv_pmos w=9.69u l=0.5u ng=1 $ 1/16 of xm9
 xrc cmr vbpc rtp vdd sg13_lv_pmos w=9.7u l=0.5u ng=1 $ xm9's density and xmb6's length, so that the two set rtp
 xrn cmr gc rfp vss sg13_lv_nmos w=13u l=0.5u ng=2 $ xm3's density and xmb8's length, so that the two set rfp
-xrs rfp cmr vss vss sg13_lv_nmos w=24.7u l=1u ng=4 $ 1/17 of xm3
+xrs rfp cmr vss vss sg13_lv_nmos w=12.4u l=0.5u ng=2 $ 1/17 of xm3, which centres the extracted common mode on k3 (3 mV lower)
 
 * switched-capacitor common-mode feedback
 * The refresh capacitors sit across the outputs in amplify and are recharged to k3 - cmr

@@ -160,6 +160,8 @@ The figures in this section come from copies of the loop deck of `signoff sim si
 
 **Input cascodes.** PMOS cascodes between the input pair and the folding nodes, with their gates on vss, take the short input devices' output resistance off the folding nodes. They raised the lowest gain by 1.1 dB at ss_hot and 0.5 dB at ff_hot and the loop's phase margin by 4 degrees, for 1 % of ota_ugf and no current.
 
+**Longer sinks and slower boosters ring.** Sinks of 420/1 um (and their replica) and booster pairs of 45/1.25 um raised the lowest gain to 59.0 dB at ss_hot and 57.6 dB at ff_hot and ota_ugf to 280 MHz or more at every corner, with 80 degrees of loop margin, because the longer sinks keep the folding node's resistance up near the crossing. The residue bench on that OTA then gave 46.1 % at ss_cold and 12.8 % at ss_hot (`signoff sim signoff/couvra.toml residue --schematic`), with the residue ringing at a period of 2 to 3 ns through the whole amplify phase. The loop deck's own transient showed the same ringing after each slew, from the longer sinks alone and from the slower booster alone. A larger folding-node capacitance and a slower booster lower the booster's own loop margin, which the small-signal probe at the operating point does not see, and the booster leaves saturation after a slew with a ring. Both changes were taken back, and every OTA change is now checked on a transient of the large step as well as on the loop bench.
+
 ## Comparator, flash and ladder
 
 **Decision bench always decided one way.** With 1 pF per tap, the ladder kick of about 5 mV against the 50 ohm signal source moved the threshold by over 1 mV. The time bench now feeds the threshold pair like the signal, and the taps have 8 pF.

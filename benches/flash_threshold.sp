@@ -15,7 +15,7 @@ vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
 rclk clk_source clk 50
 
 * clock, bias and thresholds, with the other bias outputs loaded as in the converter
-xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 couvra_clockgen
+xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb r1 r1b r2 r2b vdd 0 couvra_clockgen
 xbias vdd 0 ib1 ib2 ib3 ib4 ib5 ib6 couvra_bias
 xladder refp refn k1 k2 k3 k4 k5 0 couvra_ladder
 xd1 ib1 ib1 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 $ same as the stage diode
@@ -43,9 +43,9 @@ rlastp lastp_source lastp 50
 rlastn lastn_source lastn 50
 
 * stage 6 as in the converter, with the flash and the dummy sampling network as its load
-xs6 lastp lastn o6p o6n k4 k2 refp refn refn k3 p2 p2b p2e p2eb p1 p1b p1e ib6 hi6 lo6 vdd 0 couvra_stage
+xs6 lastp lastn o6p o6n k4 k2 refp refn refn k3 p2 p2b p2e p2eb p1 p1b p1e r2 r2b ib6 hi6 lo6 vdd 0 couvra_stage
 xflash o6p o6n k1 k3 k5 p1eb t2 t1 t0 vdd 0 couvra_flash
-xload o6p o6n refn p1 p1b p1e p1eb vdd 0 couvra_load
+xload o6p o6n refn p1 p1b p1e p1eb r1 r1b vdd 0 couvra_load
 
 .option method=trap reltol=1e-4 rshunt=1e10 itl1=1000 klu
 

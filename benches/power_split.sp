@@ -4,8 +4,8 @@ couvra power by block, the whole converter with each block on its own supply and
 .include $ROOT/benches/bias_check.spi
 
 * couvra_stage with the mdac and the sub-adc on separate supplies
-.subckt power_stage vip vin vop von tha thb refp refn vcmi k3 ps psb pse pseb pa pab pae ib hi lo vdda vddc vss
-xmdac vip vin vop von vop von refp refn vcmi k3 ps psb pse pa pab pae hi lo ib cm cm vdda vss couvra_mdac
+.subckt power_stage vip vin vop von tha thb refp refn vcmi k3 ps psb pse pseb pa pab pae rs rsb ib hi lo vdda vddc vss
+xmdac vip vin vop von vop von refp refn vcmi k3 ps psb pse pa pab pae rs rsb hi lo ib cm cm vdda vss couvra_mdac
 xhi vip vin tha thb pseb hi hib vddc vss couvra_comparator
 xlo vip vin thb tha pseb lo lob vddc vss couvra_comparator
 .ends power_stage
@@ -71,17 +71,17 @@ vclk clk_source 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
 rclk clk_source clk 50
 
 * the converter of couvra_adc, block by block
-xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd_clock 0 couvra_clockgen
+xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb r1 r1b r2 r2b vdd_clock 0 couvra_clockgen
 xbias vdd_bias 0 ib1 ib2 ib3 ib4 ib5 ib6 couvra_bias
 xladder refp_ladder refn_ladder k1 k2 k3 k4 k5 0 couvra_ladder
-xs1 inp inn r1p r1n k5 k3 refp_stage1 refn_stage1 refn_stage1 k3 p1 p1b p1e p1eb p2 p2b p2e ib1 hi1 lo1 vdd_mdac1 vdd_sub1 0 power_stage
-xs2 r1p r1n r2p r2n k4 k2 refp_stage2 refn_stage2 refn_stage2 k3 p2 p2b p2e p2eb p1 p1b p1e ib2 hi2 lo2 vdd_mdac2 vdd_sub2 0 power_stage
-xs3 r2p r2n r3p r3n k4 k2 refp_stage3 refn_stage3 refn_stage3 k3 p1 p1b p1e p1eb p2 p2b p2e ib3 hi3 lo3 vdd_mdac3 vdd_sub3 0 power_stage
-xs4 r3p r3n r4p r4n k4 k2 refp_stage4 refn_stage4 refn_stage4 k3 p2 p2b p2e p2eb p1 p1b p1e ib4 hi4 lo4 vdd_mdac4 vdd_sub4 0 power_stage
-xs5 r4p r4n r5p r5n k4 k2 refp_stage5 refn_stage5 refn_stage5 k3 p1 p1b p1e p1eb p2 p2b p2e ib5 hi5 lo5 vdd_mdac5 vdd_sub5 0 power_stage
-xs6 r5p r5n r6p r6n k4 k2 refp_stage6 refn_stage6 refn_stage6 k3 p2 p2b p2e p2eb p1 p1b p1e ib6 hi6 lo6 vdd_mdac6 vdd_sub6 0 power_stage
+xs1 inp inn r1p r1n k5 k3 refp_stage1 refn_stage1 refn_stage1 k3 p1 p1b p1e p1eb p2 p2b p2e r1 r1b ib1 hi1 lo1 vdd_mdac1 vdd_sub1 0 power_stage
+xs2 r1p r1n r2p r2n k4 k2 refp_stage2 refn_stage2 refn_stage2 k3 p2 p2b p2e p2eb p1 p1b p1e r2 r2b ib2 hi2 lo2 vdd_mdac2 vdd_sub2 0 power_stage
+xs3 r2p r2n r3p r3n k4 k2 refp_stage3 refn_stage3 refn_stage3 k3 p1 p1b p1e p1eb p2 p2b p2e r1 r1b ib3 hi3 lo3 vdd_mdac3 vdd_sub3 0 power_stage
+xs4 r3p r3n r4p r4n k4 k2 refp_stage4 refn_stage4 refn_stage4 k3 p2 p2b p2e p2eb p1 p1b p1e r2 r2b ib4 hi4 lo4 vdd_mdac4 vdd_sub4 0 power_stage
+xs5 r4p r4n r5p r5n k4 k2 refp_stage5 refn_stage5 refn_stage5 k3 p1 p1b p1e p1eb p2 p2b p2e r1 r1b ib5 hi5 lo5 vdd_mdac5 vdd_sub5 0 power_stage
+xs6 r5p r5n r6p r6n k4 k2 refp_stage6 refn_stage6 refn_stage6 k3 p2 p2b p2e p2eb p1 p1b p1e r2 r2b ib6 hi6 lo6 vdd_mdac6 vdd_sub6 0 power_stage
 xflash r6p r6n k1 k3 k5 p1eb t2 t1 t0 vdd_flash 0 couvra_flash
-xload r6p r6n refn_load p1 p1b p1e p1eb vdd_load 0 couvra_load
+xload r6p r6n refn_load p1 p1b p1e p1eb r1 r1b vdd_load 0 couvra_load
 
 .control
 set num_threads=1

@@ -26,7 +26,7 @@ rlastp lastp_source lastp 50 noisy=0
 rlastn lastn_source lastn 50 noisy=0
 
 * clock, bias and thresholds
-xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 couvra_clockgen
+xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb r1 r1b r2 r2b vdd 0 couvra_clockgen
 xbias vdd 0 ib1 ib2 ib3 ib4 ib5 ib6 couvra_bias
 xladder refp refn k1 k2 k3 k4 k5 0 couvra_ladder
 xd3 ib3 ib3 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 $ same as the stage diode
@@ -35,7 +35,7 @@ xd5 ib5 ib5 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 $ same as the stage diode
 
 * stage 1 opened at both loop-break pairs
 * probe sources run from the amplifier side (o1p, c1) to the fed side (f1p, g1)
-xmdac1 inp inn o1p o1n f1p f1n refp refn refn k3 p1 p1b p1e p2 p2b p2e hi1 lo1 ib1 c1 g1 vdd 0 couvra_mdac
+xmdac1 inp inn o1p o1n f1p f1n refp refn refn k3 p1 p1b p1e p2 p2b p2e r1 r1b hi1 lo1 ib1 c1 g1 vdd 0 couvra_mdac
 xhi1 inp inn k5 k3 p1eb hi1 hib1 vdd 0 couvra_comparator
 xlo1 inp inn k3 k5 p1eb lo1 lob1 vdd 0 couvra_comparator
 vdp1 f1p o1p dc 0 ac 0
@@ -46,12 +46,12 @@ vcm1 g1 c1 dc 0 ac 0
 icm1 0 g1 dc 0 ac 0
 
 * stage 2 as the load of stage 1, with a sampling network as its own load
-xs2 o1p o1n o2p o2n k4 k2 refp refn refn k3 p2 p2b p2e p2eb p1 p1b p1e ib2 hi2 lo2 vdd 0 couvra_stage
-xload2 o2p o2n refn p1 p1b p1e p1eb vdd 0 couvra_load
+xs2 o1p o1n o2p o2n k4 k2 refp refn refn k3 p2 p2b p2e p2eb p1 p1b p1e r2 r2b ib2 hi2 lo2 vdd 0 couvra_stage
+xload2 o2p o2n refn p1 p1b p1e p1eb r1 r1b vdd 0 couvra_load
 
 * last-stage copy, opened the same way
 * it runs on the odd phases and its loads on p2, so that both positions amplify while CLK is low
-xmdac6 lastp lastn o6p o6n f6p f6n refp refn refn k3 p1 p1b p1e p2 p2b p2e hi6 lo6 ib6 c6 g6 vdd 0 couvra_mdac
+xmdac6 lastp lastn o6p o6n f6p f6n refp refn refn k3 p1 p1b p1e p2 p2b p2e r1 r1b hi6 lo6 ib6 c6 g6 vdd 0 couvra_mdac
 xhi6 lastp lastn k4 k2 p1eb hi6 hib6 vdd 0 couvra_comparator
 xlo6 lastp lastn k2 k4 p1eb lo6 lob6 vdd 0 couvra_comparator
 vdp6 f6p o6p dc 0 ac 0
@@ -63,7 +63,7 @@ icm6 0 g6 dc 0 ac 0
 
 * flash and dummy sampling network as the load of the last stage
 xflash o6p o6n k1 k3 k5 p2eb t2 t1 t0 vdd 0 couvra_flash
-xload6 o6p o6n refn p2 p2b p2e p2eb vdd 0 couvra_load
+xload6 o6p o6n refn p2 p2b p2e p2eb r2 r2b vdd 0 couvra_load
 
 * holds for the capacitor-only nodes in amplify (summing nodes and cmc) and for the outputs
 * Each hold is 1 ohm and an inductor in series to a target source, a short at dc. In the

@@ -12,6 +12,10 @@ HELD = {
     "refp": "vdd", "refn": "vcmi", "fbp": "vcmi", "fbn": "vcmi",
 }
 
+# the reset that empties the plates and summing nodes before sampling, on its own buffered phases
+RESET = {"xzfn", "xzfp", "xzan", "xzap", "xzbn", "xzbp", "xzs", "xb13n", "xb13p", "xb14n", "xb14p",
+         "xb15n", "xb15p", "xb16n", "xb16p", "xb17n", "xb17p", "xb18n", "xb18p"}
+
 # mdac devices on the sampling network that the load leaves out
 LEFT_OUT = {
     "xota": "the amplifier, whose input gates sit on the summing nodes that the top-plate switches hold",
@@ -105,6 +109,16 @@ def test_load_equals_the_sampling_network(texts):
     assert len(load) >= 50
 
 
+def test_load_has_the_reset(texts):
+    mdac = subcircuit(texts[0], "couvra_mdac")
+    load = subcircuit(texts[1], "couvra_load")
+    assert RESET <= set(mdac) and RESET <= set(load)
+    shorts = {device: nodes for device, (nodes, _) in load.items() if device.startswith("xz")}
+    assert {(nodes[0], nodes[2]) for nodes in shorts.values()} == {
+        ("cfp", "cfn"), ("cap", "can"), ("cbp", "cbn"), ("sump", "sumn")}
+    assert {nodes[1] for nodes in shorts.values()} == {"rsl", "rsbl"}
+
+
 def test_held_nets_are_the_only_renamed_ones(texts):
     load = subcircuit(texts[1], "couvra_load")
     used = {node for nodes, _ in load.values() for node in nodes}
@@ -117,6 +131,9 @@ def test_held_nets_are_the_only_renamed_ones(texts):
     ("xcbn2 sumn cbn cap_cmim w=5.72u", "xcbn2 sumn cbn cap_cmim w=5.8u", "xcbn2: "),
     ("xsfpn cfp psl vip vss sg13_lv_nmos w=44u l=0.3u", "xsfpn cfp psl vip vss sg13_lv_nmos w=44u l=0.5u", "xsfpn: "),
     ("xffpn cfp vss vcmi vss", "xffpn cfp vss vss vss", "xffpn: nodes"),
+    ("xzs sump rsl sumn vss sg13_lv_nmos w=12u", "xzs sump rsl sumn vss sg13_lv_nmos w=10u", "xzs: "),
+    ("xzfn cfp rsl cfn vss", "xzfn cfp rsbl cfn vss", "xzfn: nodes"),
+    ("xb15n rsl rsx2 vss vss sg13_lv_nmos w=8u", "xb15n rsl rsx2 vss vss sg13_lv_nmos w=6u", "xb15n: "),
 ])
 def test_drift_in_the_load_is_found(texts, old, new, expected):
     mdac_text, load_text = texts
@@ -138,6 +155,13 @@ def test_device_missing_from_the_load_is_found(texts):
     lines = [line for line in load_text.splitlines() if not line.startswith("xdbnn ")]
     found = differences(subcircuit(mdac_text, "couvra_mdac"), subcircuit("\n".join(lines), "couvra_load"))
     assert found == ["xdbnn sits on cbn but is not in the load"]
+
+
+def test_reset_switch_missing_from_the_load_is_found(texts):
+    mdac_text, load_text = texts
+    lines = [line for line in load_text.splitlines() if not line.startswith("xzs ")]
+    found = differences(subcircuit(mdac_text, "couvra_mdac"), subcircuit("\n".join(lines), "couvra_load"))
+    assert found == ["xzs sits on rsl sumn sump but is not in the load"]
 
 
 @pytest.mark.parametrize("text", [

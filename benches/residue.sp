@@ -85,6 +85,7 @@ xd6 ib6 ib6 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 $ same as the stage diode
 .control
 set num_threads=1
 save inp_source inn_source r1p r1n refp refn hi1 lo1 p1e p2e mark
++ xs2.xmdac.cfp xs2.xmdac.cfn xs2.xmdac.cap xs2.xmdac.can xs2.xmdac.cbp xs2.xmdac.cbn xs2.xmdac.sump xs2.xmdac.sumn
 tran 100p 1226.5n 0 250p
 
 * the input is read at the source, because stage 1's own sampling edge kicks its pins
@@ -92,5 +93,8 @@ let vin = v(inp_source) - v(inn_source)
 let vres = v(r1p) - v(r1n)
 let vref = v(refp) - v(refn)
 wrdata residue.txt vin vres vref v(hi1) v(lo1) v(p1e) v(p2e) v(mark)
+
+* stage 2's plates and summing nodes, for the charge that its reset leaves to throw onto stage 1
+wrdata next.txt v(xs2.xmdac.cfp) v(xs2.xmdac.cfn) v(xs2.xmdac.cap) v(xs2.xmdac.can) v(xs2.xmdac.cbp) v(xs2.xmdac.cbn) v(xs2.xmdac.sump) v(xs2.xmdac.sumn)
 .endc
 .end

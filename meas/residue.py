@@ -19,6 +19,16 @@ QUIET = 0.5e-9
 # settling is the residue's movement over this window before stage 2's sampling instant
 WINDOW = 1e-9
 
+# The next stage's plates and summing nodes, written by the bench beside the residue. The charge
+# left on its array when it starts to sample is thrown onto stage 1's outputs: its 0.4 pF array
+# into about 0.78 pF on each output (architecture, Amplify: slew, kick and headroom).
+NEXT_NAMES = ["cfp", "cfn", "cap", "can", "cbp", "cbn", "sump", "sumn"]
+KICK_SHARE = 0.4 / 0.78
+
+# the leftover is read where the next stage's phase rises through this fraction of its high
+# level, before its top-plate switches, which take the pin itself, start to conduct
+KICK_LEVEL = 0.25
+
 # inputs closer than this are one measured point
 SAME_POINT = 2e-3
 
@@ -34,6 +44,7 @@ class Sample:
     vres: float
     settle: float
     measured: bool
+    begin: float = float("nan")
 
     @property
     def ideal(self):
@@ -51,6 +62,32 @@ def falling_edges(time, wave, threshold):
     t0, t1 = time[index], time[index + 1]
     v0, v1 = wave[index], wave[index + 1]
     return t0 + (v0 - threshold) * (t1 - t0) / (v0 - v1)
+
+
+def rising_edges(time, wave, threshold):
+    """Times at which wave rises through threshold, linearly interpolated."""
+    return falling_edges(time, -wave, -threshold)
+
+
+def leftover(data):
+    """The next stage's array charge over its capacitance, differential, from its wrdata columns.
+
+    Cf is four units and each Cs half two, so the weights hold at every corner.
+    """
+    wave = {name: data[:, 2 * k + 1] for k, name in enumerate(NEXT_NAMES)}
+    bottom = (2 * (wave["cfp"] - wave["cfn"]) + wave["cap"] - wave["can"] + wave["cbp"] - wave["cbn"]) / 4
+    return data[:, 0], bottom - (wave["sump"] - wave["sumn"])
+
+
+def kicks(samples, data):
+    """The kick onto stage 1's outputs at the start of each measured sample's amplify phase."""
+    time, charge = leftover(data)
+    found = []
+    for sample in samples:
+        if not time[0] <= sample.begin <= time[-1]:
+            raise MeasurementError(f"no next-stage level at {sample.begin:.4g} s")
+        found.append(KICK_SHARE * abs(float(np.interp(sample.begin, time, charge))))
+    return found
 
 
 def decision(hi, lo):
@@ -76,6 +113,7 @@ def residue_errors(data, sample_level=0.75):
     level = sample_level * high
     starts = falling_edges(time, wave["sample"], level)
     ends = falling_edges(time, wave["next"], level)
+    rises = rising_edges(time, wave["next"], KICK_LEVEL * high)
     at = lambda name, moment: float(np.interp(moment, time, wave[name]))
     samples = []
     for start in starts:
@@ -90,8 +128,12 @@ def residue_errors(data, sample_level=0.75):
             raise MeasurementError(f"amplify after the sample at {start:.4g} s is too short")
         code = decision(at("hi", end) > 0.5 * high, at("lo", end) > 0.5 * high)
         vres = at("vres", end)
+        amplify = rises[(rises > start) & (rises < end)]
+        if amplify.size == 0 and measured:
+            raise MeasurementError(f"no start of amplify after the sample at {start:.4g} s")
+        begin = amplify[0] if amplify.size else float("nan")
         samples.append(Sample(at("vin", start), code, at("vref", end - QUIET), vres,
-                              vres - at("vres", end - WINDOW), measured))
+                              vres - at("vres", end - WINDOW), measured, begin))
     return samples
 
 
@@ -145,9 +187,16 @@ def worst_settle_mv(samples):
     return max(abs(sample.settle) for sample in samples) * 1e3
 
 
+def worst_kick_mv(found):
+    if not found or not np.all(np.isfinite(found)):
+        raise MeasurementError("a measured sample has no kick")
+    return max(found) * 1e3
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "residue.txt"))
+    parser.add_argument("--next-file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "next.txt"))
     parser.add_argument("--points", type=int, default=16,
                         help="least number of inputs seen after both an opposite extreme and a same decision")
     # the nmos top-plate switches of both stages open about 0.45 V above their 0.35 V source, a
@@ -156,9 +205,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         pairs = measured_pairs(residue_errors(read_columns(args.file, 2 * len(NAMES)), args.sample_level))
-        for before, sample in pairs:
+        thrown = kicks([sample for _, sample in pairs], read_columns(args.next_file, 2 * len(NEXT_NAMES)))
+        for (before, sample), kick in zip(pairs, thrown):
             print(f"vin {sample.vin:+.5f} V  D {sample.code:+d}  residue {sample.vres:+.5f} V  "
                   f"error {sample.error * 1e3:+.3f} mV  settle {sample.settle * 1e3:+.3f} mV  "
+                  f"kick {kick * 1e3:.3f} mV  "
                   f"after vin {before.vin:+.5f} V  D {before.code:+d}  residue {before.vres:+.5f} V  "
                   f"{predecessor_kind(before, sample)}")
         covered, total = covered_points(pairs)
@@ -168,6 +219,7 @@ def main(argv=None):
         measured = [sample for _, sample in pairs]
         print(f"error_pct = {worst_percent(measured):.4f}")
         print(f"settle_mv = {worst_settle_mv(measured):.4f}")
+        print(f"kick_mv = {worst_kick_mv(thrown):.4f}")
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -129,14 +129,18 @@ def test_worst_in_both_orders(order):
 
 
 def test_main_prints_each_point_and_the_figures(tmp_path, capsys):
-    path = write(tmp_path / "residue.txt", run(SEQUENCE))
-    assert residue.main(["--file", path, "--points", "1"]) == 0
+    data = run(SEQUENCE)
+    path = write(tmp_path / "residue.txt", data)
+    following = write(tmp_path / "next.txt", next_stage([(0.0, 0.0, 0.0, 0.0)] * 3 + [(0.0, 0.0, 0.0, -0.039)] * 4, data[:, 0]))
+    assert residue.main(["--file", path, "--next-file", following, "--points", "1"]) == 0
     out = capsys.readouterr().out
     lines = out.splitlines()
     assert len([line for line in lines if line.startswith("vin ")]) == 6
-    assert not [line for line in lines if "=" in line and not line.startswith(("error_pct", "settle_mv"))]
+    assert not [line for line in lines if "=" in line and not line.startswith(("error_pct", "settle_mv", "kick_mv"))]
     assert "error_pct = 0.2000" in out
     assert "settle_mv = 0.3000" in out
+    assert "kick_mv = 20.0000" in out
+    assert "kick 0.000 mV" in out and "kick 20.000 mV" in out
     assert "after vin +0.50000 V  D +1" in out
 
 
@@ -186,3 +190,75 @@ def test_missing_end_of_amplify_fails():
 @pytest.mark.parametrize("name", ["residue_garbled.txt", "residue_absent.txt"])
 def test_bad_file_fails(name):
     assert residue.main(["--file", str(CASES / name), "--points", "0"]) == 1
+
+
+def next_stage(levels, time):
+    """Next-stage wrdata columns: per 25 ns cycle, the cf, first and second cs half and summing
+    node differences, about 0.6 V on the plates and 0.33 V on the summing nodes."""
+    cycle = np.minimum((time // PERIOD).astype(int), len(levels) - 1)
+    columns = []
+    for index, centre in enumerate([0.6, 0.6, 0.6, 0.33]):
+        difference = np.array([levels[k][index] for k in cycle])
+        columns += [centre + difference / 2, centre - difference / 2]
+    return np.column_stack([value for wave in columns for value in (time, wave)])
+
+
+def test_kick_from_the_next_stage_array():
+    data = run(SEQUENCE)
+    # array over capacitance: (2 cf + cs halves)/4 less the summing nodes, 40 mV, then -30 mV
+    levels = [(0.0, 0.0, 0.0, 0.0), (0.1, 0.04, 0.0, 0.02), (-0.02, 0.0, -0.04, 0.01)] + [(0.0, 0.0, 0.0, 0.0)] * 4
+    found = residue.kicks(residue.residue_errors(data)[1:3], next_stage(levels, data[:, 0]))
+    assert found == pytest.approx([0.040 * 0.4 / 0.78, 0.030 * 0.4 / 0.78], abs=1e-9)
+
+
+def test_kick_is_read_before_the_top_plate_switches():
+    # the next stage's phase passes a quarter of its level at 12.7 ns; a step at 12.8 ns is too late
+    data = run(SEQUENCE)
+    time = data[:, 0]
+    columns = next_stage([(0.0, 0.0, 0.0, 0.0)] * len(SEQUENCE), time)
+    columns[:, 13] += np.where(np.mod(time, PERIOD) >= 12.8e-9, 0.1, 0.0)
+    assert residue.kicks(residue.residue_errors(data)[1:2], columns) == pytest.approx([0.0], abs=1e-9)
+
+
+@pytest.mark.parametrize("name, kicks", [("residue_next.txt", [0.040, 0.030]),
+                                         ("residue_next_swapped.txt", [0.030, 0.040])])
+def test_kick_case_files_in_both_orders(name, kicks):
+    measured = [sample for sample in rows("residue_known.txt") if sample.measured]
+    found = residue.kicks(measured, read_columns(CASES / name, 2 * len(residue.NEXT_NAMES)))
+    assert found == pytest.approx([kick * 0.4 / 0.78 for kick in kicks], abs=1e-9)
+    assert residue.worst_kick_mv(found) == pytest.approx(40 * 0.4 / 0.78, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["residue_next_garbled.txt", "residue_next_absent.txt"])
+def test_bad_next_stage_file_fails(name):
+    with pytest.raises(MeasurementError):
+        read_columns(CASES / name, 2 * len(residue.NEXT_NAMES))
+
+
+def test_next_stage_file_that_ends_early_fails():
+    measured = [sample for sample in rows("residue_known.txt") if sample.measured]
+    short = read_columns(CASES / "residue_next_short.txt", 2 * len(residue.NEXT_NAMES))
+    with pytest.raises(MeasurementError, match="no next-stage level"):
+        residue.kicks(measured, short)
+
+
+def test_main_without_the_next_stage_file_fails(tmp_path, capsys):
+    path = write(tmp_path / "residue.txt", run(SEQUENCE))
+    assert residue.main(["--file", path, "--next-file", str(tmp_path / "next.txt"), "--points", "1"]) == 1
+    assert "next.txt" in capsys.readouterr().err
+
+
+def test_measured_sample_without_a_start_of_amplify_fails():
+    data = run(SEQUENCE)
+    phase = np.mod(data[:, 0], PERIOD)
+    # the next stage's phase rises again as soon as it has fallen, so no rise follows a sample
+    data[:, 13] = np.interp(phase, [0, 0.4e-9, 24.6e-9, 25.0e-9], [0, 1.2, 1.2, 0])
+    with pytest.raises(MeasurementError, match="start of amplify"):
+        residue.residue_errors(data)
+
+
+def test_worst_kick_without_kicks_fails():
+    with pytest.raises(MeasurementError):
+        residue.worst_kick_mv([])
+    with pytest.raises(MeasurementError):
+        residue.worst_kick_mv([0.01, float("nan")])

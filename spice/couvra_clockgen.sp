@@ -12,15 +12,15 @@ xmin4p clky clkx vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ same as the first stag
 
 * phase 1 gate
 * the reset r1 starts once p2's select gate has turned, and p1 waits until it has ended
-xma1pa a1 l2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 $ nand; its fall, with the nor below, places r1 two gates after p2 at the pins
-xma1pb a1 clky vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
-xma1na a1 l2 a1x vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ sized with xmq1p* for the on-edge clearance to the dac gates
-xma1nb a1x clky vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xma1pa a1 l2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ nand; its fall, with the nor below, places r1 two gates after p2 at the pins
+xma1pb a1 clky vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xma1na a1 l2 a1x vss sg13_lv_nmos w=4u l=0.13u ng=1 $ sized with xmq1p* for the on-edge clearance to the dac gates
+xma1nb a1x clky vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * reset 1 width
 xmh1n h1 a1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives the rc, kept off a1's edge
 xmh1p h1 a1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xrw1 h1 w1 vss rppd w=0.5u l=6.5u $ 3.4 kohm with 25 ff, 0.17 ns of reset at ff_cold; the gates around it stretch it to 0.3 ns at ss, where the switches are slow
+xrw1 h1 w1 vss rppd w=0.5u l=8.5u $ 4.4 kohm with 25 ff, 0.2 ns of reset at ff_cold; the gates around it stretch it to 0.35 ns at ss, where the switches are slow
 xcw1 w1 vss cap_cmim w=4u l=4u $ 25 ff of the reset rc
 xmb1n b1n w1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ end of the reset
 xmb1p b1n w1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
@@ -123,15 +123,15 @@ xmp1xbp l1b l1c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ weak cross-coupled pair
 
 * phase 2 gate
 * the reset r2 starts once p1's select gate has turned, and p2 waits until it has ended
-xma2pa a2 l1 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 $ nand; its fall, with the nor below, places r2 two gates after p1 at the pins
-xma2pb a2 clkx vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
-xma2na a2 l1 a2x vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ sized with xmq2p* for the on-edge clearance to the dac gates
-xma2nb a2x clkx vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xma2pa a2 l1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ nand; its fall, with the nor below, places r2 two gates after p1 at the pins
+xma2pb a2 clkx vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xma2na a2 l1 a2x vss sg13_lv_nmos w=4u l=0.13u ng=1 $ sized with xmq2p* for the on-edge clearance to the dac gates
+xma2nb a2x clkx vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * reset 2 width
 xmh2n h2 a2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives the rc, kept off a2's edge
 xmh2p h2 a2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xrw2 h2 w2 vss rppd w=0.5u l=6.5u $ 3.4 kohm with 25 ff, 0.17 ns of reset at ff_cold; the gates around it stretch it to 0.3 ns at ss, where the switches are slow
+xrw2 h2 w2 vss rppd w=0.5u l=8.5u $ 4.4 kohm with 25 ff, 0.2 ns of reset at ff_cold; the gates around it stretch it to 0.35 ns at ss, where the switches are slow
 xcw2 w2 vss cap_cmim w=4u l=4u $ 25 ff of the reset rc
 xmb2n b2n w2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ end of the reset
 xmb2p b2n w2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1

@@ -131,9 +131,9 @@ def test_held_nets_are_the_only_renamed_ones(texts):
     ("xcbn2 sumn cbn cap_cmim w=5.72u", "xcbn2 sumn cbn cap_cmim w=5.8u", "xcbn2: "),
     ("xsfpn cfp psl vip vss sg13_lv_nmos w=44u l=0.3u", "xsfpn cfp psl vip vss sg13_lv_nmos w=44u l=0.5u", "xsfpn: "),
     ("xffpn cfp vss vcmi vss", "xffpn cfp vss vss vss", "xffpn: nodes"),
-    ("xzs sump rsl sumn vss sg13_lv_nmos w=12u", "xzs sump rsl sumn vss sg13_lv_nmos w=10u", "xzs: "),
+    ("xzs sump rsl sumn vss sg13_lv_nmos w=16u", "xzs sump rsl sumn vss sg13_lv_nmos w=12u", "xzs: "),
     ("xzfn cfp rsl cfn vss", "xzfn cfp rsbl cfn vss", "xzfn: nodes"),
-    ("xb15n rsl rsx2 vss vss sg13_lv_nmos w=8u", "xb15n rsl rsx2 vss vss sg13_lv_nmos w=6u", "xb15n: "),
+    ("xb15n rsl rsx2 vss vss sg13_lv_nmos w=16u", "xb15n rsl rsx2 vss vss sg13_lv_nmos w=8u", "xb15n: "),
 ])
 def test_drift_in_the_load_is_found(texts, old, new, expected):
     mdac_text, load_text = texts

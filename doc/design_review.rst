@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification, the plan, the locked limits and the tool notes, and who worked concrete failing cases by hand. A second reading of the plan added case S1, a review of the first whole converter added D1 to D9, and a fresh-machine run added F1. The table keeps each case that held, the fix taken and the run that now covers it. Figures name the run that made them.
+The plan was reviewed before design by reviewers who had only the specification, the plan, the locked limits and the tool notes, and who worked concrete failing cases by hand. A second reading of the plan added case S1, a review of the first whole converter added D1 to D9, and a fresh-machine run added F1. The review of the drawn MDAC and the amplify plan added E1 to E6, S1 to S5 and M1 to M3; its cases on the reset of the next stage are entered here as E2, S1b (its S1), S2 and M2. The table keeps each case that held, the fix taken and the run that now covers it. Figures name the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +117,26 @@ The plan was reviewed before design by reviewers who had only the specification,
      - serious
      - The residue bench prints, beside each error, how far the residue moves over the last 1 ns before stage 2 samples, and the worst as settle_mv. A slow PMOS booster made the large step worse and runs at 20 uA a side; full scale after an opposite extreme slewed for most of amplify at ss_cold, and the output branch now carries 105 uA at typ instead of 80 (2.73 % to 1.53 % at ss_cold on the schematic).
      - residue bench at every corner (settle_mv); still over the 0.2 mV aimed at, listed as residue_settling.
+   * - E2
+     - Kick: at the start of amplify the next stage's capacitors, still charged to its residue and DAC levels, throw stage 1's output about 0.26 V differential the wrong way at ss_cold.
+     - serious
+     - The next stage shorts its bottom plates and its summing nodes positive to negative in the gap before it samples, on a reset per parity from the clock generator (r1, r2). The plate switches are complementary (28 and 20 um NMOS), the summing-node switch an NMOS of 16 um.
+     - residue bench, kick at each point from the charge left on stage 2's array: 264 mV before and 9.6 mV after at ss_cold, 1.0 mV at typ; residue error 1.515 % to 0.781 % at ss_cold on the schematic (doc/design_notes.md, Recorded runs outside CI).
+   * - S1b
+     - Shorting only the bottom plates leaves the charge on the floating top plates, about 0.2 V of kick.
+     - serious
+     - The summing nodes are shorted in the same pulse; that switch carries the charge of all three plates and adds 10.5 fF to each summing node.
+     - residue bench, as E2. On copies of its deck at ss_cold the summing nodes kept 9.3 mV of difference at the start of sampling after a 0.5 V residue (doc/design_notes.md, MDAC and OTA).
+   * - S2
+     - A reset taken from the stage's own phases is also on in the gap after sampling, where it would erase the held sample.
+     - serious
+     - One reset per parity, in the gap before sampling only; each phase waits for its reset to end.
+     - clock bench: a dummy load of each parity holds +0.2 V through the other parity's reset and changes by 0.22 mV or less at every corner; wired to the wrong parity it lost 208.6 of 209 mV at typ.
+   * - M2
+     - A reset from the local buffered phases overlaps the DAC switches by about 0.1 ns, tying REFP to REFN.
+     - minor
+     - The reset starts two gates after the other phase's select gate turns and ends five inverters before the next phase starts, timed so that the MDAC's own buffered copy clears the DAC gates and the sampling gates.
+     - clock bench at every corner, on the gates of an MDAC of each parity: on-edge clearance 0.049 to 0.106 ns and off-edge 0.040 to 0.105 ns, reset 0.199 ns at ff_cold, amplify window 11.06 ns at ss_cold.
    * - F1
      - Fresh machine: `make adc` in a fresh clone ran its simulation and then failed on a missing matplotlib, because only `.ci/run` installed the packages, and a plain pip install is refused by Debian's Python.
      - serious

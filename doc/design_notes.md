@@ -58,6 +58,35 @@ Longer devices in the NMOS boosters left their gain at 23 dB and pushed their do
 
 **Common mode on the extraction.** The drawn MDAC put stage 1's end-of-amplify common mode 7.0 mV and the last stage's 9.6 mV above k3 at ss_cold, against the loop bench's 10 mV check, from the extracted capacitance on cmc, cmg and the refresh plates. The replica sink (xrs) went from 1/16 to 1/17 of xm3, which moved both by about 5 mV (1.7 and 4.5 mV at ss_cold, 0.7 and -0.6 mV at ff_cold, loop deck on the extraction).
 
+**Reset of the next stage.** Each MDAC empties its capacitors in the gap before it samples, on its own parity's reset from the clock generator (r1 for the odd stages and the dummy load, r2 for the even stages). Three inverters from the opposite pin give the local copies rsl and rsbl, as for the other phases. On them, complementary switches short cfp to cfn, cap to can and cbp to cbn, and an NMOS shorts sump to sumn. couvra_load carries the same devices, and tests/test_load.py checks them with the rest of its front end.
+
+| Device | Nodes | Size (um) | Capacitance added when off |
+|---|---|---|---|
+| xzfn, xzfp | cfp to cfn, gates rsl and rsbl | nmos 28/0.3 (ng 7), pmos 56/0.13 (ng 14) | 45 fF on each cf plate |
+| xzan, xzap | cap to can | nmos 20/0.3 (ng 5), pmos 40/0.13 (ng 10) | 32 fF on each plate |
+| xzbn, xzbp | cbp to cbn | as xzan, xzap | 32 fF on each plate |
+| xzs | sump to sumn, gate rsl | nmos 16/0.13 (ng 5) | 10.5 fF on each summing node |
+| xb13 to xb15 | rsb to rsl | inverters 1/2, 4/8, 16/32 | |
+| xb16 to xb18 | rs to rsbl | inverters 1/2, 4/8, 16/32 | |
+
+The capacitances are those of each switch, off, at 10 MHz (0.55 V on the plates, 0.33 V on the summing nodes) at typ, within 0.2 fF over the corners. The summing-node switch brings the drawn MDAC's 96 to 99 fF to about 107 to 110 fF, over the 100 fF budget, and the plate switches add about 0.11 pF to each output of the stage before.
+
+**Reset switches sized on a network that emptied itself.** The switches were first sized on couvra_load alone with ideal reset pulses, started from initial conditions (`uic`). Its phase buffers then started at 0 V, so the PMOS sampling switches conducted for the first picoseconds and took most of the plates' charge before the reset began. That deck showed 4 % of the charge left with 8 and 4 um plate switches and a 12 um summing-node switch, where stage 2 of the residue bench kept 28 % at ss_cold. In the stage the plates meet near 0.55 V, where both devices of a complementary switch are weak at ss_cold, and the time constant was 0.24 ns. The switches were then sized on stage 2 of the residue bench itself, at ss_cold with the final reset timing (0.36 ns), on copies of the deck under ngspice with stage 2's plates and summing nodes saved (working tree between commits d012526 and 5b73742). The charge left is the array's charge over its capacitance where stage 2's phase rises through a quarter of its level, as a share of the 0.497 V before the reset; the kick is the figure that meas.residue derives from it.
+
+| Plate switches, nmos, cf and each Cs half (um) | Summing-node switch (um) | Left after the reset at 189.7 ns | Kick | Kick after the reset at 289.7 ns |
+|---|---|---|---|---|
+| 24, 12 | 16 | 4.7 % | 12.0 mV | |
+| 20, 16 | 16 | 4.4 % | 11.1 mV | |
+| 24, 16 | 16 | 3.4 % | 8.7 mV | 12.4 mV |
+| 24, 16 | 20 | | | 9.9 mV |
+| 28, 20 | 16 | | | 8.7 mV |
+
+Wider plate switches were taken over a wider summing-node switch, because the summing node is the tighter budget. With the sizes taken, after a 0.5 V residue the plates kept 7.5 to 7.8 mV of difference and the summing nodes 9.3 mV at the start of sampling.
+
+**Kick read at its source.** The kick was first read on stage 1's residue, as its largest move away from its final value in the first nanosecond after stage 2's phase rose. At ss_cold that gave about 80 mV at +-0.5 V after any predecessor, which was not the kick: in the gap after stage 1 samples, its output reset has opened and its flip switches have not closed, so the open amplifier drives the output the wrong way on the difference that the sampling switches' charge leaves between the summing nodes (80 mV at +0.2 V in the clock bench), and it is still moving when stage 2's phase rises. The residue bench now writes stage 2's plates and summing nodes (next.txt), and meas.residue takes the charge left on stage 2's array where its phase rises through a quarter of its level, before its top-plate switches conduct, and throws it onto stage 1's outputs as 0.4 pF into 0.78 pF. Without the reset this gives 264 mV at ss_cold, the 0.26 V of the first drawn MDAC's waveform. The plates' own parasitics, which hold the same leftover, are not counted.
+
+**Open amplifier in the gap after sampling.** The drift above grows with the gap. At +0.5 V after -0.5 V at ss_cold the residue stood at -0.31 V when stage 1's loop closed with the reset's 0.92 ns gap, against -0.20 V with the former 0.74 ns gap (residue bench on the schematic, commit 6327683 and commit 6f6ae4c). Holding the output reset (xrsn, xrsp) through both gaps, on the complement of the amplify phase instead of the sampling phase, would remove it; in the gap before sampling the next stage has already sampled, so holding there costs nothing. It is left to the amplifier change under way, which owns the amplify timing.
+
 **Bench mechanics.** Sampling networks float in dc, so the stage benches run with a 10 Gohm shunt on every node. The first loop deck held the capacitor-only nodes with 1e15 ohm and 1 fH during its transients, which made them about twice as slow (100 ns of the loop harness at typ: 99.7 CPU s, against 47.6 s with no holds and 53.8 s with 1 ohm and 1e6 H). The holds are now 1 ohm with 1e6 H during the transient and 1e12 H after it. The amplifier is open at dc, so the hold sources also servo the outputs onto their transient levels. With only that servo, the operating points at the swing ends failed at some corners (singular matrix, then a failed transient operating point), and stepping the targets did not help, because ngspice starts every operating point from scratch. The loop deck now also pins the outputs after its transient, and every level converges.
 
 ## Amplify budget
@@ -114,6 +143,8 @@ The 1.1 pF is the load that the ramp of the present residue waveform shows at ss
 ### Kick and reset
 
 The next stage shorts its bottom plates positive to negative (Cf and both Cs halves) and its summing nodes positive to negative in the gap before it samples, on a reset pulse from the clock generator. The kick left is the charge that the pulse does not remove. Three time constants of each short within the pulse leave 5 % of the 0.26 V kick, 13 mV against the 20 mV aim. The shortest gap is 0.34 ns at ff_cold (clock bench on the schematic), where the pulse must be 0.15 ns or more, so each short needs a time constant of 50 ps there, and of about a third of the pulse at ss_cold, where the gap is 0.74 ns. The summing-node switch adds about 4 fF to each summing node and the detector about 2 fF, against 96 to 99 fF of the present extraction and the 100 fF budget, so the redrawn layout must recover about 6 fF of summing-node wiring (35 fF today).
+
+As built (MDAC and OTA, Reset of the next stage), the pulse is 0.20 ns at ff_cold and 0.36 ns at ss_cold, the summing-node switch adds 10.5 fF and the plate switches are wider than planned, because the plates meet near 0.55 V, where complementary switches are weakest at ss_cold.
 
 ### Time line of amplify at ss_cold
 
@@ -176,6 +207,26 @@ The stage stays under its 1.5 mW, and the converter would draw about 9.4 mW at t
 
 **The start-up fault is caught at ss_cold only.** With the start-up gate tied to its source, leakage still starts the core at typ, ss_hot and ff_cold (1.33 to 1.77 us), because the 4:1 NMOS ratio lets the zero-current state grow. At ss_cold it never starts.
 
+**Reset phases.** The clock generator makes r1 in the gap with CLK high and r2 in the gap with CLK low, with complements r1b and r2b, each through a driver like a phase's. A reset starts two gates after the other phase's select gate turns to fall (a NAND of that gate with a copy of the clock, then a NOR), runs for an RC of 4.4 kohm and 25 fF plus a few gates, and the phase that follows waits five small inverters after its end, which covers the three inverters of the MDAC's local copy. The reset lengthens the gap, which is now 0.43 ns at ff_cold and up to 0.93 ns at ss_cold against the 0.3 to 0.8 ns of the plan, while the amplify window stays 11.06 ns at ss_cold.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 40 MHz clock |
+| p1, p1b, p1e, p1eb, p2, p2b, p2e, p2eb | output | phases and their early copies, as before |
+| r1, r1b | output | reset of the stages that sample in p1 (odd stages and the dummy load), high in the gap with CLK high |
+| r2, r2b | output | reset of the stages that sample in p2 (even stages), high in the gap with CLK low |
+| vdd, vss | supply | |
+
+**Reset in series with the phase drivers.** The first reset generator took p2's pin to start r1 and r1's pin to release p1, so two driver chains ran one after the other in the gap. The gap grew to 0.64 ns at ff_cold and 1.47 ns at ss_cold, and the amplify window fell below 11 ns. Both ends of the reset are now timed from the select gates, and the drivers run side by side.
+
+**Reset lost on its complement.** With the reset started by a three-input NAND on p2's select gate and its timer started by a second gate, the slow fall of the NAND shortened the reset at the hot corners, to 57 ps at ff_hot, and at ss_cold r1b never reached its low rail, so the MDAC's copy never switched. The pass-gate side of the driver also ate a narrow pulse from a weak select gate (r1b low for 65 ps where r1 was high for 155 ps at ff_hot). The timer and the reset now start from the same node, and the select gate is a NOR that is strong both ways.
+
+**Window lost to the clock buffers.** The reset gates first hung on clkb and clkd, which also time the sampling edges. p1e falls one inverter after CLK and p2e two, and the extra load widened that difference to windows of 11.12 ns (odd stages) and 10.83 ns (even stages) at ss_cold. The reset gates now take clkx and clky, a pair of small inverters of their own, and clkd's inverter is twice its former size.
+
+**Lead over 0.5 ns.** The reset's NAND on each select gate slows the late phase, and the lead reached 0.509 ns at ss_cold. The lead resistor went from 10.5 to 9.5 um of rppd (5.0 kohm), which leaves 0.217 ns at ff_cold and 0.488 ns at ss_cold. Mismatch once pushed the lead to 0.497 ns at ss_hot (Mismatch on lead and skew), so it may pass 0.5 ns at ss_cold under mismatch; no mismatch run was made.
+
+**Clock bench run time.** With an MDAC and a dummy load of each parity the bench took 4.4 CPU minutes at ff_cold, because its 5 ps step sets the largest time step. A 20 ps largest step and 76 ns instead of 100 ns gave the same figures within 0.3 ps in 1.3 to 1.7 CPU minutes a corner.
+
 ## Offset, noise and flash benches
 
 **Noise referred without the summing-node parasitic.** The sampling term was the noise of the voltage across Cs + Cf alone (118.8 uV at typ), but the charge held on each summing node is (Cs + Cf)(vb - vs) - Cp·vs, so the input sees the array voltage less Cp/(Cs + Cf) of the summing-node voltage (review case D6). The noise deck now runs .noise on the array voltage, on the summing-node voltage and on their difference, which gives their correlation, and takes Cp as the capacitance of each summing node at 10 MHz while sampling, driven apart by a pair of current probes, less eight times that of a lone cap_cmim unit measured the same way. meas.noise refers the terms, and tests/test_noise.py checks it against 2kT(Cs + Cf + Cp)/(Cs + Cf)² on an ideal network. On the schematic of commit 80da599 (`signoff sim signoff/couvra.toml noise --corner CORNER`, each corner), Cp came out 96 to 98 fF per side, about 10 fF of it the top-plate switches' channels, which are gone once they open. The sampling term at typ rose from 118.8 to 147.9 uV and input_uv from 218.8 to 235.9 uV (271.3 uV at ss_hot, 236.1 uV at ss_cold, 229.6 uV at ff_cold).
@@ -210,6 +261,29 @@ The same deck on the schematic MDAC with an earlier OTA (blob e070080) gave +47.
 | 100 C | -5.56 | -6.67 |
 
 **Crossing runs (doc/crossings.md).** `python3 -m tools.crossings` (make crossings) ran on a clean worktree of commit 9dad2cf, whose circuits and benches are those of later commits. Its first loop run, started niced beside a clean-clone CI run of 24 simulations, got too little of the cores and stopped at the loop bench's 20-minute limit at all six corners, still in the operating point's gmin stepping; run again alone (`--benches loop --jobs 8`), the six corners took 219 s of wall time. So the crossing runs are made on an idle machine. Two rows miss at the crossing corners, both already on signoff/pending from ss_hot and ss_cold: at ff, 1.08 V and 100 C, ota_gain is 59.8 dB at zero and 49.7 to 50.2 dB at both residue extremes, and residue_error is 0.502 %; at ss_hot with best-case passives, 59.6 dB at zero, 55.7 dB at the extremes and 0.443 %. The gain falls by about 10 dB from zero to the extremes at the fast hot corner against 4 dB at ss_hot, at the same 1.08 V supply, and does not fall at 1.32 V (ss at 0 C: 66.0 and 65.3 dB); this points to the output stack's headroom at the low supply (review case D2), which was not analysed further here.
+
+**Reset of the next stage (review cases E2, S1, S2, M2).** Runs on the schematic of commit 5b73742, from a copy of signoff/couvra.toml without the drawn MDAC's [[cell]] entry, as `make schematic-results` writes it (build/couvra_schematic.toml), one bench and corner at a time: `signoff sim build/couvra_schematic.toml clock --corner CORNER`. The clock bench reads the clearances on the gates of an MDAC of each parity, D = +1, with 0.6 pF on every phase and reset line. Width is the shorter of rsl's high time and rsbl's low time. The on-edge clearance runs from the last of pal, pabl and the four DAC gates that D = +1 drives to the first reset gate, and the off-edge clearance from the last reset gate to the first of psl, psbl and the pse pin, all at half the supply. The window runs from an amplify phase's rise to the next stage's early phase's fall, the shorter of the two parities.
+
+| Corner | Reset width (ns) | On-edge clearance (ns) | Off-edge clearance (ns) | Gap (ns) | Lead (ns) | Amplify window (ns) | Held sample, change (mV) | Clock power (mW) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 0.255 | 0.069 | 0.064 | 0.601 to 0.614 | 0.309 to 0.316 | 11.556 | 0.16 of 209 | 0.751 | 93 |
+| ss_hot | 0.345 | 0.106 | 0.105 | 0.895 to 0.917 | 0.453 to 0.466 | 11.094 | 0.10 of 207 | 0.630 | 78 |
+| ss_cold | 0.358 | 0.106 | 0.105 | 0.904 to 0.934 | 0.475 to 0.488 | 11.057 | 0.10 of 207 | 0.629 | 91 |
+| ff_cold | 0.199 | 0.049 | 0.040 | 0.434 to 0.438 | 0.217 to 0.222 | 11.828 | 0.22 of 210 | 0.883 | 85 |
+| ff_hot | 0.233 | 0.072 | 0.065 | 0.589 to 0.591 | 0.271 to 0.279 | 11.609 | 0.17 of 209 | 0.593 | 102 |
+
+Before the reset (commit 6f6ae4c, the same bench without the MDACs and loads) the gap was 0.34 ns at ff_cold and 0.74 ns at ss_cold, and the clock generator drew 0.475 mW at typ with eight loaded lines instead of twelve.
+
+The held sample is checked in the clock bench, by a dummy load of each parity that samples +0.2 V and holds it through the gap after sampling, in which the other parity's reset runs. Its array charge over its capacitance is read where its bottom plates open and again where the other parity's sampling phase rises, and the bench prints the sample (hold_mv) and the larger change (hold_change_mv). The load has no amplifier, so only a switch can move the charge. With the odd load's reset wired to r2 instead of r1 (a copy of the bench under ngspice at typ) the sample fell from 209 mV to 0.6 mV, a change of 208.6 mV.
+
+The residue bench (`signoff sim build/couvra_schematic.toml residue --corner CORNER`) gave the figures below; the kick is the worst over the 43 measured samples. The loop bench at typ gave 79.8 degrees, 62.4 dB, 287 MHz (300 MHz before), 82.2 degrees of CMFB margin and beta 0.402; ota_ugf fell because the plate switches load stage 1's outputs through stage 2. At ss_cold it gave 237 MHz against 248 MHz before (`signoff sim build/couvra_schematic.toml loop --corner ss_cold`, 77.1 degrees, 63.6 dB), further under the 250 MHz row, which the extraction had met at 253 MHz; the amplifier change under way has to carry about 0.11 pF more on each output.
+
+| Corner | Residue error, with the reset | Before (commit 6f6ae4c) | Kick, with the reset | Before | Settling in the last ns | CPU s |
+|---|---|---|---|---|---|---|
+| ss_cold | 0.781 % | 1.515 % | 9.6 mV | 264 mV | 3.1 mV | 647 |
+| typ | 0.179 % | 0.193 % | 1.0 mV | | 0.93 mV | 565 |
+
+At ss_cold the largest errors are now at +-0.5 V (-3.6 to +3.9 mV), where the residue still slews at the end of amplify. +0.5 V after -0.5 V is off by -3.57 mV and after +0.4 V by -2.81 mV, against -4.95 and -1.93 mV before, so the predecessor now moves a full-scale point by 0.8 mV instead of 3.0 mV.
 
 ## Run time
 

@@ -60,14 +60,14 @@ vmark mark 0 pwl(0 0 151n 0 151.3n 1)
 rmark mark 0 1meg
 
 * clock, bias and thresholds
-xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 couvra_clockgen
+xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb r1 r1b r2 r2b vdd 0 couvra_clockgen
 xbias vdd 0 ib1 ib2 ib3 ib4 ib5 ib6 couvra_bias
 xladder refp refn k1 k2 k3 k4 k5 0 couvra_ladder
 
 * stage 1, stage 2 and the sampling load that stands for stage 3
-xs1 inp inn r1p r1n k5 k3 refp refn refn k3 p1 p1b p1e p1eb p2 p2b p2e ib1 hi1 lo1 vdd 0 couvra_stage
-xs2 r1p r1n r2p r2n k4 k2 refp refn refn k3 p2 p2b p2e p2eb p1 p1b p1e ib2 hi2 lo2 vdd 0 couvra_stage
-xload r2p r2n refn p1 p1b p1e p1eb vdd 0 couvra_load
+xs1 inp inn r1p r1n k5 k3 refp refn refn k3 p1 p1b p1e p1eb p2 p2b p2e r1 r1b ib1 hi1 lo1 vdd 0 couvra_stage
+xs2 r1p r1n r2p r2n k4 k2 refp refn refn k3 p2 p2b p2e p2eb p1 p1b p1e r2 r2b ib2 hi2 lo2 vdd 0 couvra_stage
+xload r2p r2n refn p1 p1b p1e p1eb r1 r1b vdd 0 couvra_load
 
 * ib3 to ib6 into their own stage-like diodes
 xd3 ib3 ib3 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 $ same as the stage diode
@@ -85,6 +85,7 @@ xd6 ib6 ib6 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 $ same as the stage diode
 .control
 set num_threads=1
 save inp_source inn_source r1p r1n refp refn hi1 lo1 p1e p2e mark
++ xs2.xmdac.cfp xs2.xmdac.cfn xs2.xmdac.cap xs2.xmdac.can xs2.xmdac.cbp xs2.xmdac.cbn xs2.xmdac.sump xs2.xmdac.sumn
 tran 100p 1226.5n 0 250p
 
 * the input is read at the source, because stage 1's own sampling edge kicks its pins
@@ -92,5 +93,8 @@ let vin = v(inp_source) - v(inn_source)
 let vres = v(r1p) - v(r1n)
 let vref = v(refp) - v(refn)
 wrdata residue.txt vin vres vref v(hi1) v(lo1) v(p1e) v(p2e) v(mark)
+
+* stage 2's plates and summing nodes, for the charge that its reset leaves to throw onto stage 1
+wrdata next.txt v(xs2.xmdac.cfp) v(xs2.xmdac.cfn) v(xs2.xmdac.cap) v(xs2.xmdac.can) v(xs2.xmdac.cbp) v(xs2.xmdac.cbn) v(xs2.xmdac.sump) v(xs2.xmdac.sumn)
 .endc
 .end

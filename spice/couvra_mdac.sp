@@ -1,6 +1,6 @@
 .include couvra_ota.sp
 
-.subckt couvra_mdac vip vin outp outn fbp fbn refp refn vcmi k3 ps psb pse pa pab pae hi lo ib cmc cmg vdd vss
+.subckt couvra_mdac vip vin outp outn fbp fbn refp refn vcmi k3 ps psb pse pa pab pae rs rsb hi lo ib cmc cmg vdd vss
 
 * phase buffers
 * each local phase comes from the opposite pin through three inverters, so the pairs stay aligned
@@ -28,6 +28,18 @@ xb11n pbx4 pbx3 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ fanout 3
 xb11p pbx4 pbx3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ fanout 3
 xb12n pabl pbx4 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ flip switches and dac gates
 xb12p pabl pbx4 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ flip switches and dac gates
+xb13n rsx1 rsb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ 5 fF on the pin
+xb13p rsx1 rsb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ 5 fF on the pin
+xb14n rsx2 rsx1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ fanout 4
+xb14p rsx2 rsx1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ fanout 4
+xb15n rsl rsx2 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 $ 0.3 pF of nmos reset gates
+xb15p rsl rsx2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ 0.3 pF of nmos reset gates
+xb16n rbx1 rs vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ 5 fF on the pin
+xb16p rbx1 rs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ 5 fF on the pin
+xb17n rbx2 rbx1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ fanout 4
+xb17p rbx2 rbx1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ fanout 4
+xb18n rsbl rbx2 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 $ 0.25 pF of pmos reset gates
+xb18p rsbl rbx2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ 0.25 pF of pmos reset gates
 
 * capacitor array, positive side
 xcfp1 sump cfp cap_cmim w=5.72u l=5.72u $ 50 fF unit, cf
@@ -69,6 +81,18 @@ xsbnp cbn psbl vin vdd sg13_lv_pmos w=44u l=0.13u ng=8 $ same as xsapp
 xtd sump pse sumn vss sg13_lv_nmos w=20u l=0.13u ng=4 $ 180 ohm across the summing nodes carries the differential charge, 10 fF per node
 xtp sump pse vcmi vss sg13_lv_nmos w=3u l=0.13u ng=1 $ common mode only, small for the summing-node budget
 xtn sumn pse vcmi vss sg13_lv_nmos w=3u l=0.13u ng=1 $ same as xtp
+
+* reset before sampling
+* The plates are emptied from both sides in the gap before sampling, or the next sample
+* starts from the last residue and dac levels. The summing nodes carry the charge of all
+* three plates, so their switch sets the time constant.
+xzfn cfp rsl cfn vss sg13_lv_nmos w=28u l=0.3u ng=7 $ 1.75 times the flip switch: the plates meet near 0.55 V, where both devices are weak at ss_cold, and 8 um left 28 % of the charge
+xzfp cfp rsbl cfn vdd sg13_lv_pmos w=56u l=0.13u ng=14 $ twice xzfn, as in the other complementary switches
+xzan cap rsl can vss sg13_lv_nmos w=20u l=0.3u ng=5 $ more than half of xzfn, as the switch junctions make a cs half more than half of cf
+xzap cap rsbl can vdd sg13_lv_pmos w=40u l=0.13u ng=10 $ twice xzan
+xzbn cbp rsl cbn vss sg13_lv_nmos w=20u l=0.3u ng=5 $ same as xzan
+xzbp cbp rsbl cbn vdd sg13_lv_pmos w=40u l=0.13u ng=10 $ same as xzap
+xzs sump rsl sumn vss sg13_lv_nmos w=16u l=0.13u ng=5 $ carries all three plates' charge and adds 10.5 fF to each summing node, so the plate switches were widened before it; odd ng gives both nodes the same junction
 
 * flip switches
 xffpn cfp pal fbp vss sg13_lv_nmos w=16u l=0.3u ng=4 $ with xffpp 850 ohm worst over 0.29-0.79 V at ss_cold

@@ -100,9 +100,11 @@ xffpp cfp pabl fbp vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ pairs with xffpn
 xffnn cfn pal fbn vss sg13_lv_nmos w=16u l=0.3u ng=4 $ same as xffpn
 xffnp cfn pabl fbn vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ same as xffpp
 
-* output reset while sampling
-xrsn outp psl outn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ a few kohm is enough against the 0.7 Mohm output
-xrsp outp psbl outn vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ conducts near 0.54 V where the nmos is weak at ss_cold
+* output reset outside amplify
+* The outputs stay shorted through both gaps as well as while sampling. Released in the gap
+* after sampling, the open amplifier drove them up to 0.3 V the wrong way before amplify.
+xrsn outp pabl outn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ a few kohm is enough against the 0.7 Mohm output
+xrsp outp pal outn vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ conducts near 0.54 V where the nmos is weak at ss_cold
 
 * decision inverses
 xih1n hib hi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic, light load on the comparator latch

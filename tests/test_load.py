@@ -19,8 +19,8 @@ RESET = {"xzfn", "xzfp", "xzan", "xzap", "xzbn", "xzbp", "xzs", "xb13n", "xb13p"
 # mdac devices on the sampling network that the load leaves out
 LEFT_OUT = {
     "xota": "the amplifier, whose input gates sit on the summing nodes that the top-plate switches hold",
-    "xrsn": "output reset, only its gate on the sampling-phase buffer",
-    "xrsp": "output reset, only its gate on the sampling-phase buffer",
+    "xrsn": "output reset, only its gate on the amplify-phase buffer",
+    "xrsp": "output reset, only its gate on the amplify-phase buffer",
 }
 
 

@@ -17,14 +17,14 @@ xb13n rsx1 rsb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ 5 fF on the pin
 xb13p rsx1 rsb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ 5 fF on the pin
 xb14n rsx2 rsx1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ fanout 4
 xb14p rsx2 rsx1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ fanout 4
-xb15n rsl rsx2 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 $ 0.3 pF of nmos reset gates
-xb15p rsl rsx2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ 0.3 pF of nmos reset gates
+xb15n rsl rsx2 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 $ drives the nmos reset gates, 64 um in all, sized for the first 96 um
+xb15p rsl rsx2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ drives the nmos reset gates, 64 um in all, sized for the first 96 um
 xb16n rbx1 rs vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ 5 fF on the pin
 xb16p rbx1 rs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ 5 fF on the pin
 xb17n rbx2 rbx1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ fanout 4
 xb17p rbx2 rbx1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ fanout 4
-xb18n rsbl rbx2 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 $ 0.25 pF of pmos reset gates
-xb18p rsbl rbx2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ 0.25 pF of pmos reset gates
+xb18n rsbl rbx2 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 $ drives the pmos reset gates, 96 um in all, sized for the first 136 um
+xb18p rsbl rbx2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ drives the pmos reset gates, 96 um in all, sized for the first 136 um
 
 * capacitor array, positive side
 xcfp1 sump cfp cap_cmim w=5.72u l=5.72u $ 50 fF unit, cf
@@ -71,12 +71,12 @@ xtn sumn pse vcmi vss sg13_lv_nmos w=3u l=0.13u ng=1 $ same as xtp
 * The plates are emptied from both sides in the gap before sampling, or the next sample
 * starts from the last residue and dac levels. The summing nodes carry the charge of all
 * three plates, so their switch sets the time constant.
-xzfn cfp rsl cfn vss sg13_lv_nmos w=28u l=0.3u ng=7 $ 1.75 times the flip switch: the plates meet near 0.55 V, where both devices are weak at ss_cold, and 8 um left 28 % of the charge
-xzfp cfp rsbl cfn vdd sg13_lv_pmos w=56u l=0.13u ng=14 $ twice xzfn, as in the other complementary switches
-xzan cap rsl can vss sg13_lv_nmos w=20u l=0.3u ng=5 $ more than half of xzfn, as the switch junctions make a cs half more than half of cf
-xzap cap rsbl can vdd sg13_lv_pmos w=40u l=0.13u ng=10 $ twice xzan
-xzbn cbp rsl cbn vss sg13_lv_nmos w=20u l=0.3u ng=5 $ same as xzan
-xzbp cbp rsbl cbn vdd sg13_lv_pmos w=40u l=0.13u ng=10 $ same as xzap
+xzfn cfp rsl cfn vss sg13_lv_nmos w=20u l=0.3u ng=5 $ 0.7 of the first 28 um: it left 9.7 mV of kick at ss_cold and half of it 22.7 mV, against the 20 mV aim, and its junction loads the stage before in amplify
+xzfp cfp rsbl cfn vdd sg13_lv_pmos w=40u l=0.13u ng=10 $ twice xzfn, as in the other complementary switches
+xzan cap rsl can vss sg13_lv_nmos w=14u l=0.3u ng=4 $ more than half of xzfn, as the switch junctions make a cs half more than half of cf
+xzap cap rsbl can vdd sg13_lv_pmos w=28u l=0.13u ng=7 $ twice xzan
+xzbn cbp rsl cbn vss sg13_lv_nmos w=14u l=0.3u ng=4 $ same as xzan
+xzbp cbp rsbl cbn vdd sg13_lv_pmos w=28u l=0.13u ng=7 $ same as xzap
 xzs sump rsl sumn vss sg13_lv_nmos w=16u l=0.13u ng=5 $ carries all three plates' charge and adds 10.5 fF to each summing node, so the plate switches were widened before it; odd ng gives both nodes the same junction
 
 * flip switches, held off as while the mdac samples

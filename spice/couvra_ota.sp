@@ -2,14 +2,8 @@
 
 * input pair and tail
 xm0 ts vbps vdd vdd sg13_lv_pmos w=224u l=0.3u ng=20 $ 37 times xmb4, 434 uA at typ, 0.15 V left between vdd and the input sources at ss_cold
-xm1 n1 inp ts ts sg13_lv_pmos w=61.6u l=0.13u ng=14 $ 3.2 mS at typ for 250 MHz at ss_cold and ss_hot on the extracted mdac
-xm2 n2 inn ts ts sg13_lv_pmos w=61.6u l=0.13u ng=14 $ matches xm1
-
-* input cascodes
-* Gates on vss hold the pair's drains one source-gate voltage up, 0.2 V or more under its
-* sources, and keep the short pair's output resistance off the folding nodes.
-xm1c fn vss n1 n1 sg13_lv_pmos w=64u l=0.3u ng=8 $ 1.4 dB of gain at the residue extremes at ss_hot
-xm2c fp vss n2 n2 sg13_lv_pmos w=64u l=0.3u ng=8 $ matches xm1c
+xm1 fn inp ts ts sg13_lv_pmos w=61.6u l=0.13u ng=14 $ 3.2 mS at typ for 250 MHz at ss_cold and ss_hot on the extracted mdac
+xm2 fp inn ts ts sg13_lv_pmos w=61.6u l=0.13u ng=14 $ matches xm1
 
 * folding current sinks, all under common-mode control
 xm3 fp cmg vss vss sg13_lv_nmos w=210u l=0.5u ng=35 $ half the tail plus one output branch, 325 uA and 0.46 pF of gate at typ

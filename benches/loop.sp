@@ -9,7 +9,11 @@ couvra mdac loops in amplify, stage 1 and last stage, Tian probes at fb and cmc/
 * trapezoidal integration gave the same figures as gear in 20 % less time
 * a current tolerance of 100 pA, as in the whole-converter decks, because Magic's extraction at
 * ff_cold stopped with a time step too small on refp at 1 pA
-.option klu rshunt=1e10 itl1=1000 method=trap abstol=1e-10
+* gmin of 10 pS instead of 1 pS, under the 100 pS shunt on every node: on the redrawn MDAC's
+* extraction at ff_cold every operating point after the transient failed gmin and source
+* stepping at 1 pS, and ngspice's fallback, a pseudo-transient through the 1e12 H holds,
+* returned outputs 0.68 V off their holds, which the deck's check then voided
+.option klu rshunt=1e10 itl1=1000 method=trap abstol=1e-10 gmin=1e-11
 
 .control
 set num_threads=1

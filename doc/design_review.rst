@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification, the plan, the locked limits and the tool notes, and who worked concrete failing cases by hand. A second reading of the plan added case S1, a review of the first whole converter added D1 to D9, and a fresh-machine run added F1. The review of the drawn MDAC and the amplify plan added E1 to E6, S1 to S5 and M1 to M3; its cases on the reset of the next stage are entered here as E2, S1b (its S1), S2 and M2. The table keeps each case that held, the fix taken and the run that now covers it. Figures name the run that made them.
+The plan was reviewed before design by reviewers who had only the specification, the plan, the locked limits and the tool notes, and who worked concrete failing cases by hand. A second reading of the plan added case S1, a review of the first whole converter added D1 to D9, and a fresh-machine run added F1. The review of the drawn MDAC and the amplify plan added E1 to E6, S1 to S5 and M1 to M3; its cases on the reset of the next stage are entered here as E2, S1b (its S1), S2 and M2. A review of the amplify budget (doc/design_notes.md, Amplify budget), written before the changed amplifier was simulated, added B1 to B16; one helper worked its cases by hand from the budget, the specification and the plan. The table keeps each case that held, the fix taken and the run that now covers it. Figures name the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ The plan was reviewed before design by reviewers who had only the specification,
    * - E2
      - Kick: at the start of amplify the next stage's capacitors, still charged to its residue and DAC levels, throw stage 1's output about 0.26 V differential the wrong way at ss_cold.
      - serious
-     - The next stage shorts its bottom plates and its summing nodes positive to negative in the gap before it samples, on a reset per parity from the clock generator (r1, r2). The plate switches are complementary (28 and 20 um NMOS), the summing-node switch an NMOS of 16 um.
+     - The next stage shorts its bottom plates and its summing nodes positive to negative in the gap before it samples, on a reset per parity from the clock generator (r1, r2). The plate switches are complementary (20 and 14 um NMOS, first 28 and 20 um), the summing-node switch an NMOS of 16 um.
      - residue bench, kick at each point from the charge left on stage 2's array: 264 mV before and 9.6 mV after at ss_cold, 1.0 mV at typ; residue error 1.515 % to 0.781 % at ss_cold on the schematic (doc/design_notes.md, Recorded runs outside CI).
    * - S1b
      - Shorting only the bottom plates leaves the charge on the floating top plates, about 0.2 V of kick.
@@ -137,6 +137,61 @@ The plan was reviewed before design by reviewers who had only the specification,
      - minor
      - The reset starts two gates after the other phase's select gate turns and ends five inverters before the next phase starts, timed so that the MDAC's own buffered copy clears the DAC gates and the sampling gates.
      - clock bench at every corner, on the gates of an MDAC of each parity: on-edge clearance 0.049 to 0.106 ns and off-edge 0.040 to 0.105 ns, reset 0.199 ns at ff_cold, amplify window 11.06 ns at ss_cold.
+   * - B1
+     - The budget's slew enhancer turns on too late: its detector's excess current is a few uA at first and has to charge the gates of mirrors about 55 times larger, so the extra current arrives after the summing nodes have mostly closed.
+     - serious
+     - Pre-bias the mirrors or time a boost over the first 2 ns. Detectors on the summing nodes, on the folding nodes and on the boosters' inputs, rectifying mirrors, and a comparator with switched outputs were run on copies of the loop and residue decks, and a timed boost of about 130 uA for 2.5 ns from an ideal pulse (doc/design_notes.md, Amplify as built). None reached 0.15 V/ns at ss_cold without current at balance, a loss of gain or a failed operating point, and the timed boost took the residue error at ss_cold only from 1.028 to 0.967 %. No enhancer is in the circuit; signoff/pending lists it (slew_enhancer).
+     - residue bench at ss_cold on the extraction of commit a084d02: 0.873 %, the full-scale points slewing (`signoff sim signoff/couvra.toml residue --corner ss_cold,ss_hot,ff_hot`).
+   * - B2
+     - The budget's reset switches are about three times too small for the time constant it asks, and the summing-node switch adds about 8 fF, so the layout must recover about 9 fF of summing-node wiring.
+     - serious
+     - The switches were sized on stage 2 of the residue bench at ss_cold (doc/design_notes.md, MDAC and OTA, Reset of the next stage): plate switches of 20 and 14 um NMOS with twice that in PMOS, a summing-node switch of 16 um (10.5 fF). The input cascodes, which added 20 fF to each summing node, were taken out.
+     - noise bench on the extraction (summing-node parasitic) and loop bench (beta); the parasitic is over the 100 fF budget, listed as summing_node_budget.
+   * - B3
+     - The budget's 36/1 um NMOS booster pair loses booster speed and gains nothing at the extremes; its level shift leaves the pair too little drain margin; the input pole must stay over three times the booster's unity gain.
+     - serious
+     - Pair of 24/1 um at the old current, level-shift followers of 16/0.13 um (0.1 V of drain margin at ff_hot).
+     - loop bench on the extraction of commit a084d02, every corner: ota_ugf 259.3 MHz at ss_hot and 265.0 MHz at ss_cold, loop margin 78.8 to 81.8 degrees.
+   * - B4
+     - The budget's gain estimate leaves out the input devices' output resistance on the folding nodes, which alone holds the gain at the low end to about 57.5 to 59 dB at ff_hot.
+     - serious
+     - A hand model with every device's output resistance (doc/design_notes.md, Amplify as built). PMOS input cascodes recovered 0.5 to 1.1 dB but put 20 fF on each summing node and cost 11 MHz of ota_ugf, so they were taken out again.
+     - loop bench on the extraction of commit a084d02: lowest gain 57.4 dB at ss_hot and 54.1 dB at ff_hot; ota_gain stays on signoff/pending.
+   * - B5
+     - Widening the NMOS cascodes to 64 um, as the budget planned, drops ota_ugf under 250 MHz at ss_cold.
+     - serious
+     - xm5 and xm6 stay 48 um.
+     - loop bench on the extraction of commit a084d02: ota_ugf 265.0 MHz at ss_cold.
+   * - B6
+     - The replica levels were sized at a fixed 10 uA, but the bias delivers about 11.7, 16.2 and 7.9 uA at ss_hot, ff_hot and ss_cold.
+     - serious
+     - The level diodes (xmb8, xmb6) were sized in the loop deck with the real bias, and the loop bench prints both levels at zero and both extremes.
+     - loop bench on the extraction of commit a084d02: folding nodes 0.174 to 0.176 V at ss_hot, 0.179 to 0.182 V at ff_hot, 0.130 to 0.132 V at ss_cold; cascode sources 0.150 to 0.151, 0.175 to 0.177 and 0.110 to 0.111 V under VDD.
+   * - B7
+     - The replica levels can differ from the real ones by up to 24 mV at 3 sigma of mismatch.
+     - minor
+     - Not changed; the levels sit 25 to 30 mV above the 0.15 V where the gain peaks at the hot corners.
+     - not run with mismatch.
+   * - B8
+     - The output load is about 1.48 pF, not 1.1 pF: the rising ramp of 0.05 V/ns per side at 74 uA says so.
+     - minor
+     - Not changed. With 1.48 pF the rising slew at ss_cold is about 0.05 V/ns per side without an enhancer, a third of the budget's 0.16 V/ns.
+     - residue bench at ss_cold, as B1.
+   * - B9
+     - The pulse's clearances must be measured at the switch gates, after the local buffers.
+     - minor
+     - The clock bench measures them on the gates of an MDAC of each parity (case M2).
+     - clock bench at every corner, as M2.
+   * - B10
+     - couvra_load stands for a stage and must be reset too, or stage 6 sees the kick that the reset removes elsewhere.
+     - minor
+     - couvra_load carries the same reset devices.
+     - tests/test_load.py fails when a reset device of the MDAC is missing from the load or differs.
+   * - B11 to B16
+     - Parts of the budget that the review found to hold: no enhancer current at balance, the held sample untouched by the reset, the levels inside their devices' limits at 0 C, the PMOS booster's 28.6 to 29.3 dB, noise and common mode, and 1.48 mW a stage.
+     - none
+     - none
+     - the enhancer is not built; the rest as S2 and the power row (README, Results).
    * - F1
      - Fresh machine: `make adc` in a fresh clone ran its simulation and then failed on a missing matplotlib, because only `.ci/run` installed the packages, and a plain pip install is refused by Debian's Python.
      - serious

@@ -62,14 +62,14 @@ Longer devices in the NMOS boosters left their gain at 23 dB and pushed their do
 
 | Device | Nodes | Size (um) | Capacitance added when off |
 |---|---|---|---|
-| xzfn, xzfp | cfp to cfn, gates rsl and rsbl | nmos 28/0.3 (ng 7), pmos 56/0.13 (ng 14) | 45 fF on each cf plate |
-| xzan, xzap | cap to can | nmos 20/0.3 (ng 5), pmos 40/0.13 (ng 10) | 32 fF on each plate |
+| xzfn, xzfp | cfp to cfn, gates rsl and rsbl | nmos 20/0.3 (ng 5), pmos 40/0.13 (ng 10); first 28/0.3 and 56/0.13 | 45 fF on each cf plate at the first sizes |
+| xzan, xzap | cap to can | nmos 14/0.3 (ng 4), pmos 28/0.13 (ng 7); first 20/0.3 and 40/0.13 | 32 fF on each plate at the first sizes |
 | xzbn, xzbp | cbp to cbn | as xzan, xzap | 32 fF on each plate |
 | xzs | sump to sumn, gate rsl | nmos 16/0.13 (ng 5) | 10.5 fF on each summing node |
 | xb13 to xb15 | rsb to rsl | inverters 1/2, 4/8, 16/32 | |
 | xb16 to xb18 | rs to rsbl | inverters 1/2, 4/8, 16/32 | |
 
-The capacitances are those of each switch, off, at 10 MHz (0.55 V on the plates, 0.33 V on the summing nodes) at typ, within 0.2 fF over the corners. The summing-node switch brings the drawn MDAC's 96 to 99 fF to about 107 to 110 fF, over the 100 fF budget, and the plate switches add about 0.11 pF to each output of the stage before.
+The capacitances are those of each switch, off, at 10 MHz (0.55 V on the plates, 0.33 V on the summing nodes) at typ, within 0.2 fF over the corners, measured at the first sizes; the plate switches' junctions were not measured again at 0.7 of those widths. The summing-node switch brings the drawn MDAC's 96 to 99 fF to about 107 to 110 fF, over the 100 fF budget, and the plate switches at their first sizes added about 0.11 pF to each output of the stage before, which the plate switches' cut to 0.7 of their width (Plate switches against the stage before, below) reduced.
 
 **Reset switches sized on a network that emptied itself.** The switches were first sized on couvra_load alone with ideal reset pulses, started from initial conditions (`uic`). Its phase buffers then started at 0 V, so the PMOS sampling switches conducted for the first picoseconds and took most of the plates' charge before the reset began. That deck showed 4 % of the charge left with 8 and 4 um plate switches and a 12 um summing-node switch, where stage 2 of the residue bench kept 28 % at ss_cold. In the stage the plates meet near 0.55 V, where both devices of a complementary switch are weak at ss_cold, and the time constant was 0.24 ns. The switches were then sized on stage 2 of the residue bench itself, at ss_cold with the final reset timing (0.36 ns), on copies of the deck under ngspice with stage 2's plates and summing nodes saved (working tree between commits d012526 and 5b73742). The charge left is the array's charge over its capacitance where stage 2's phase rises through a quarter of its level, as a share of the 0.497 V before the reset; the kick is the figure that meas.residue derives from it.
 
@@ -85,7 +85,7 @@ Wider plate switches were taken over a wider summing-node switch, because the su
 
 **Kick read at its source.** The kick was first read on stage 1's residue, as its largest move away from its final value in the first nanosecond after stage 2's phase rose. At ss_cold that gave about 80 mV at +-0.5 V after any predecessor, which was not the kick: in the gap after stage 1 samples, its output reset has opened and its flip switches have not closed, so the open amplifier drives the output the wrong way on the difference that the sampling switches' charge leaves between the summing nodes (80 mV at +0.2 V in the clock bench), and it is still moving when stage 2's phase rises. The residue bench now writes stage 2's plates and summing nodes (next.txt), and meas.residue takes the charge left on stage 2's array where its phase rises through a quarter of its level, before its top-plate switches conduct, and throws it onto stage 1's outputs as 0.4 pF into 0.78 pF. Without the reset this gives 264 mV at ss_cold, the 0.26 V of the first drawn MDAC's waveform. The plates' own parasitics, which hold the same leftover, are not counted.
 
-**Open amplifier in the gap after sampling.** The drift above grows with the gap. At +0.5 V after -0.5 V at ss_cold the residue stood at -0.31 V when stage 1's loop closed with the reset's 0.92 ns gap, against -0.20 V with the former 0.74 ns gap (residue bench on the schematic, commit 6327683 and commit 6f6ae4c). Holding the output reset (xrsn, xrsp) through both gaps, on the complement of the amplify phase instead of the sampling phase, would remove it; in the gap before sampling the next stage has already sampled, so holding there costs nothing. It is left to the amplifier change under way, which owns the amplify timing.
+**Open amplifier in the gap after sampling.** The drift above grows with the gap. At +0.5 V after -0.5 V at ss_cold the residue stood at -0.31 V when stage 1's loop closed with the reset's 0.92 ns gap, against -0.20 V with the former 0.74 ns gap (residue bench on the schematic, commit 6327683 and commit 6f6ae4c). The output reset (xrsn, xrsp) is now held through both gaps, on the complement of the amplify phase (pal, pabl) instead of the sampling phase; in the gap before sampling the next stage has already sampled, so holding there costs nothing. With it the residue bench on the schematic of commit d3b8e2a gave 1.033 % at ss_cold, 0.575 % at ss_hot, 0.430 % at ff_hot and 0.159 % at typ (`signoff sim signoff/couvra.toml residue --schematic --corner ss_cold,ss_hot,ff_hot,typ`), against 1.05 % at ss_cold and 0.57 % at ss_hot without it; the full-scale points stayed 4 to 5 mV off at ss_cold after any predecessor, so the rest is the amplifier's slew (Amplify as built).
 
 **Bench mechanics.** Sampling networks float in dc, so the stage benches run with a 10 Gohm shunt on every node. The first loop deck held the capacitor-only nodes with 1e15 ohm and 1 fH during its transients, which made them about twice as slow (100 ns of the loop harness at typ: 99.7 CPU s, against 47.6 s with no holds and 53.8 s with 1 ohm and 1e6 H). The holds are now 1 ohm with 1e6 H during the transient and 1e12 H after it. The amplifier is open at dc, so the hold sources also servo the outputs onto their transient levels. With only that servo, the operating points at the swing ends failed at some corners (singular matrix, then a failed transient operating point), and stepping the targets did not help, because ngspice starts every operating point from scratch. The loop deck now also pins the outputs after its transient, and every level converges.
 
@@ -192,6 +192,30 @@ The figures in this section come from copies of the loop deck of `signoff sim si
 **Input cascodes.** PMOS cascodes between the input pair and the folding nodes, with their gates on vss, take the short input devices' output resistance off the folding nodes. They raised the lowest gain by 1.1 dB at ss_hot and 0.5 dB at ff_hot and the loop's phase margin by 4 degrees, for 1 % of ota_ugf and no current.
 
 **Longer sinks and slower boosters ring.** Sinks of 420/1 um (and their replica) and booster pairs of 45/1.25 um raised the lowest gain to 59.0 dB at ss_hot and 57.6 dB at ff_hot and ota_ugf to 280 MHz or more at every corner, with 80 degrees of loop margin, because the longer sinks keep the folding node's resistance up near the crossing. The residue bench on that OTA then gave 46.1 % at ss_cold and 12.8 % at ss_hot (`signoff sim signoff/couvra.toml residue --schematic`), with the residue ringing at a period of 2 to 3 ns through the whole amplify phase. The loop deck's own transient showed the same ringing after each slew, from the longer sinks alone and from the slower booster alone. A larger folding-node capacitance and a slower booster lower the booster's own loop margin, which the small-signal probe at the operating point does not see, and the booster leaves saturation after a slew with a ring. Both changes were taken back, and every OTA change is now checked on a transient of the large step as well as on the loop bench.
+
+**Input cascodes load the summing nodes.** The input cascodes above added 20 fF to each summing node, which the loop runs of the cascodes had not shown because they looked at gain and ota_ugf at typ. The noise deck's summing-node parasitic on the schematic of commit d3b8e2a at typ was 126.6 fF, 116.2 fF with the reset's summing-node switch taken out of a copy, 96.2 fF with the OTA of commit d9e60d7 in its place, and 96.1 fF with only the cascodes shorted (copies of the noise deck under ngspice, outside the project). With them and the reset's plate switches on the next stage, the loop bench on that schematic gave ota_ugf 243.5 MHz at ss_hot and 243.6 MHz at ss_cold, under the 250 MHz row, and beta 0.371 at ff_hot and 0.368 at ff_cold (`signoff sim signoff/couvra.toml loop --schematic`, all five corners). The pair's drains now go straight to the folding nodes again. Without the cascodes and with the plate switches at half width, ota_ugf was 259.0 MHz (ss_cold) and 255.6 MHz (ss_hot), beta 0.415, and the lowest gain 1.1 dB lower at ss_hot (57.4 dB) and 0.4 dB lower at ff_hot (54.4 dB), on a schematic copy of the tree.
+
+**Plate switches against the stage before.** The reset's plate switches sit on the plates that the stage before drives while it amplifies, so their junctions load its outputs. At half of their first width (14 and 10 um NMOS) the kick at ss_cold rose from 9.7 to 22.7 mV, over the 20 mV aim, and the residue error went from 1.033 to 1.028 % at ss_cold and from 0.575 to 0.543 % at ss_hot, while ota_ugf rose from 243.5 to 247.7 MHz at ss_hot (residue and loop benches on a schematic copy of commit d3b8e2a with the cascodes still in). They are now 0.7 of their first width (20 and 14 um NMOS, twice that in PMOS). On the extraction of commit a084d02 the kick at ss_cold is 31.0 mV, over the aim, because the drawn plates add wiring that the switches also have to empty; it is listed on signoff/pending (reset_kick).
+
+**No slew enhancer.** The budget's enhancer (Slew) was tried on exploration copies of the loop and residue decks with the OTA of commit 8c42b8a, outside the project: detectors on the summing nodes, on the folding nodes and on the boosters' level-shifted inputs, current mirrors rectifying the detector's excess current, and a small comparator whose outputs switch current sources on. The detectors gave a few uA of excess current, which reached the mirrors' outputs only after the summing nodes had mostly closed; mirrors biased to act sooner carried current at balance and cost gain, and some variants lost the operating point. An ideal 2.5 ns pulse at the start of amplify, switching about 130 uA into each output and out of each folding node, took the residue error at ss_cold from 1.028 to 0.967 % only on the same exploration decks, which emptied stage 2's plates with ideal switches, because after the boost the output still has most of its linear settling to do. No enhancer is in the circuit, and it is listed on signoff/pending (slew_enhancer). The variants' decks are not in the project, and their individual figures are not given here.
+
+**Loop deck's operating points at ff_cold.** On the redrawn MDAC's extraction, every operating point after the loop deck's transient failed gmin and source stepping at ff_cold, and ngspice's last resort, a pseudo-transient through the 1e12 H holds, returned outputs 0.68 V off the holds, which the deck's check voided (no figure at ff_cold). The deck now runs with gmin of 10 pS instead of 1 pS, under the 100 pS shunt that every node already has; a copy of the ff_cold deck then solved every level, with the level 0 gain at 65.7 dB.
+
+**Attempts at residue_error and ota_gain with the changed circuit.** Each row is one circuit, run with the residue and loop benches.
+
+| Attempt | Circuit | residue_error ss_cold, ss_hot, ff_hot | ota_gain ss_hot, ff_hot (lowest over the swing) | Run |
+|---|---|---|---|---|
+| 1 | replica levels, input cascodes, 24/1 um booster pairs, the next stage's reset, output reset through both gaps | 1.033, 0.575, 0.430 % | 58.5, 54.9 dB | schematic, commit d3b8e2a (`signoff sim ... residue --schematic`, `... loop --schematic`) |
+| 2 | as 1 with sinks of 420/1 um and booster pairs of 45/1.25 um, before the reset | 46.1 % at ss_cold, 12.8 % at ss_hot (ringing) | 59.0, 57.6 dB | schematic, commit 0d05e69 (Longer sinks and slower boosters ring) |
+| 3 | as 1 without the input cascodes, plate switches at 0.7 width, drawn and extracted | 0.873, 0.590, 0.413 % | 57.4, 54.1 dB | extraction, commit a084d02 (`signoff sim signoff/couvra.toml residue --corner ss_cold,ss_hot,ff_hot`, `... loop`) |
+| 3b | the OTA of attempt 1 with an ideal 2.5 ns boost of about 130 uA at the start of amplify (No slew enhancer) | 0.967 % at ss_cold against 1.028 % without the boost | not run | exploration copies outside the project |
+
+Attempt 3 is the design. Its best figures and where they come from, on the extraction of commit a084d02:
+
+- ss_cold, 0.873 %: the worst points are full scale, 3.1 to 4.4 mV off after any predecessor and still moving by up to 3.4 mV in the last nanosecond. Each amplify starts from a reset output, so full scale is a 0.25 V step per side. The rising side gets only its output branch, about 74 uA at ss_cold, where the constant-gm bias gives 0.6 of its typical current, into about 1.48 pF, or 0.05 V/ns; the step slews for about 4 to 5 ns of the 11.06 ns window, and the rest of the phase is about four time constants of 1/(2π·β·f_u) = 1/(2π × 0.404 × 265 MHz) = 1.49 ns. The last nanosecond's movement times that time constant, about 5 mV, matches the error. Meeting 0.4 % there needs about one more time constant, that is a rising slew of about 0.08 V/ns per side: half as much branch current again at ss_cold, which the constant-gm bias would also give at typ, where the converter is within 0.3 mW of its 10 mW row, or an enhancer that works.
+- ss_hot, 0.590 %: full scale is 2.88 to 2.95 mV off whatever came before, still moving by 0.6 to 0.7 mV in the last nanosecond. About 1 mV of it is settling (0.7 mV times 1.52 ns), and about 1.7 mV is the gain: 1/(1 + Aβ) at 57.4 dB and β 0.404 is 0.33 % of the 0.5 V residue.
+- ff_hot, 0.413 %: full scale is 1.95 to 2.07 mV off, moving by 0.3 mV at the end, so nearly all of it is gain: 54.1 dB at the extremes and 60.4 dB at zero, where 1/(1 + Aβ) is 0.51 and 0.25 % of the residue.
+- ota_gain, 57.4 dB at ss_hot and 54.1 dB at ff_hot: at 1.08 V the outputs at ±0.245 V per side leave about 0.29 V to two stacked devices, and at ff_hot the constant-gm bias runs 1.45 times its typical current, so the cascode on the loaded side and the device under it sit near or under PSP's vdss (Output stack). The NMOS half of the low output limits (Where the gain at the extremes goes); an ideal typical-current bias gave 2.3 dB back at ff_hot, and every change of the folded cascode tried here (attempts 1 to 3 and the three attempts before the reset) stayed under 60 dB at ff_hot. Both rows stay on signoff/pending with these figures.
 
 ## Comparator, flash and ladder
 

@@ -17,16 +17,16 @@ FOLDER = "build/crossings"
 DOC = "doc/crossings.md"
 NAME = "couvra_crossings"
 
-# corners the specification's ranges allow beyond the locked four
+# corners the specification's ranges allow beyond the locked five (ff at 1.08 V and 100 C with
+# best-case passives is now the locked ff_hot, so it runs here with worst-case passives)
 CORNERS = [
     {"name": "sf", "process": "sf", "vdd": 1.2, "temp": 27},
     {"name": "fs", "process": "fs", "vdd": 1.2, "temp": 27},
-    {"name": "ff_hot_1v08", "process": "ff", "vdd": 1.08, "temp": 100, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
     {"name": "ss_cold_1v32", "process": "ss", "vdd": 1.32, "temp": 0, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
 ]
 
 # locked corners rerun with their passives swapped
-SWAPPED = {"ss_hot": "ss_hot_bcs", "ff_cold": "ff_cold_wcs"}
+SWAPPED = {"ss_hot": "ss_hot_bcs", "ff_cold": "ff_cold_wcs", "ff_hot": "ff_hot_wcs"}
 PASSIVES = ("res", "cap", "hbt")
 
 
@@ -202,7 +202,7 @@ def document(config, statuses, values, runs):
         "# Crossing runs",
         "",
         "The short benches of the first stage, the comparator and the bias generator run once, outside CI, at the "
-        "corners that the specification's supply, temperature and process ranges allow beyond the four locked corners. "
+        "corners that the specification's supply, temperature and process ranges allow beyond the five locked corners. "
         "Each row is the specification's and is held to its own limit. A figure outside its limit is in bold.",
         "",
         "| Corner | Process | Supply (V) | Temperature (C) | Passives |",

@@ -13,7 +13,10 @@ couvra mdac loops in amplify, stage 1 and last stage, Tian probes at fb and cmc/
 * extraction at ff_cold every operating point after the transient failed gmin and source
 * stepping at 1 pS, and ngspice's fallback, a pseudo-transient through the 1e12 H holds,
 * returned outputs 0.68 V off their holds, which the deck's check then voided
-.option klu rshunt=1e10 itl1=1000 method=trap abstol=1e-10 gmin=1e-11
+* itl1=100: every operating point of the redrawn MDAC's extraction fails plain Newton and is
+* found by gmin stepping, so 1,000 Newton iterations first took the run at ss_hot past its
+* 20-minute limit in CI; at 100 the same deck took 6.3 CPU minutes with the same figures
+.option klu rshunt=1e10 itl1=100 method=trap abstol=1e-10 gmin=1e-11
 
 .control
 set num_threads=1

@@ -33,14 +33,14 @@ vmark mark 0 pwl(0 0 88.5n 0 88.8n 1)
 rmark mark 0 1meg
 
 * clock, bias and thresholds
-xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 couvra_clockgen
+xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb r1 r1b r2 r2b vdd 0 couvra_clockgen
 xbias vdd 0 ib1 ib2 ib3 ib4 ib5 ib6 couvra_bias
 xladder refp refn k1 k2 k3 k4 k5 0 couvra_ladder
 
 * stage 2, stage 3 and the sampling load that stands for stage 4
-xs2 r1p r1n r2p r2n k4 k2 refp refn refn k3 p2 p2b p2e p2eb p1 p1b p1e ib2 hi2 lo2 vdd 0 couvra_stage
-xs3 r2p r2n r3p r3n k4 k2 refp refn refn k3 p1 p1b p1e p1eb p2 p2b p2e ib3 hi3 lo3 vdd 0 couvra_stage
-xload r3p r3n refn p2 p2b p2e p2eb vdd 0 couvra_load
+xs2 r1p r1n r2p r2n k4 k2 refp refn refn k3 p2 p2b p2e p2eb p1 p1b p1e r2 r2b ib2 hi2 lo2 vdd 0 couvra_stage
+xs3 r2p r2n r3p r3n k4 k2 refp refn refn k3 p1 p1b p1e p1eb p2 p2b p2e r1 r1b ib3 hi3 lo3 vdd 0 couvra_stage
+xload r3p r3n refn p2 p2b p2e p2eb r2 r2b vdd 0 couvra_load
 
 * ib1 and ib4 to ib6 into their own stage-like diodes
 xd1 ib1 ib1 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 $ same as the stage diode

@@ -34,8 +34,8 @@ xs1p lp fp vss lp sg13_lv_pmos w=16u l=0.13u ng=4 $ level shift of fp, wide for 
 xs2p lp vbpt vdd vdd sg13_lv_pmos w=34u l=0.5u ng=4 $ twice xmb2, 26 uA at typ
 xs1n ln fn vss ln sg13_lv_pmos w=16u l=0.13u ng=4 $ matches xs1p
 xs2n ln vbpt vdd vdd sg13_lv_pmos w=34u l=0.5u ng=4 $ matches xs2p
-xs1r lr rfp vss lr sg13_lv_pmos w=16u l=0.13u ng=4 $ same shift of the replica's folding level
-xs2r lr vbpt vdd vdd sg13_lv_pmos w=34u l=0.5u ng=4 $ matches xs2p
+xs1r lr rfp vss lr sg13_lv_pmos w=4u l=0.13u ng=1 $ same shift of the replica's folding level: one finger of xs1p at its density, a quarter of its current
+xs2r lr vbpt vdd vdd sg13_lv_pmos w=8.5u l=0.5u ng=1 $ one finger of xs2p, 6.5 uA at typ: lr only sets the boosters' reference inputs, which draw no current
 xa1p gp lp bp vss sg13_lv_nmos w=24u l=1u ng=4 $ 33 uA at typ into the cascode gate, ic about 2 at 100 C
 xa2p dp lr bp vss sg13_lv_nmos w=24u l=1u ng=4 $ matches xa1p
 xa3p gp dp vdd vdd sg13_lv_pmos w=52u l=1u ng=4 $ mirror load, long for gain

@@ -2,14 +2,15 @@
 .option rshunt=1e9
 
 * KLU halves the run time; the RTL's bridges would otherwise cut trtol to 1.
-* Trapezoidal integration with xtrtol=7: on the extracted MDAC every one of the seven runs of
-* signoff/couvra.toml ended, in 12.4 to 16.4 CPU minutes, with SNDR within 0.2 dB of gear at typ
-* (47.39 against 47.23 dB), where gear took 21 minutes. Gear with xtrtol=20 stopped with
-* "timestep too small" at ff_cold and in mismatch sample 2; trapezoidal with xtrtol=20 stopped
-* at ss_cold and lost 1.0 dB at typ against xtrtol=7 (doc/design_notes.md).
+* Trapezoidal integration with xtrtol=5. With xtrtol=7 the redrawn MDAC (reset pulse in the gaps)
+* stopped at typ with "timestep too small" at 138 ns, inside a reset gap (make signoff on commit
+* 44ae9bd); on a copy of that deck xtrtol=5 ended in 18.5 CPU minutes at 47.85 dB and 9.67 mW, gear
+* with xtrtol=7 in 22.4 minutes at 47.53 dB, and gmin=1e-11 did not help (doc/design_notes.md).
+* Before the reset, xtrtol=7 ended every run in 12.4 to 16.4 CPU minutes; gear and trapezoidal
+* with xtrtol=20 stopped at ff_cold, ss_cold and in mismatch sample 2.
 * abstol=1e-10: at 1e-12 runs stopped as p1e fell; 100 pA for a phase moves a 400 fF plate by
 * 6 uV. itl4=100 gives Newton 100 iterations a time point instead of 10.
-.option klu xtrtol=7 method=trap abstol=1e-10 itl4=100
+.option klu xtrtol=5 method=trap abstol=1e-10 itl4=100
 
 * record: fclk, samples, cycles and settle come from the including deck
 .param period={1/fclk}

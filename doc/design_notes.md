@@ -16,6 +16,8 @@ Each entry is a failure met during design, with its cause and the fix.
 
 **Timestep too small on the extracted MDAC.** In the clean-clone CI run of commit 23b2fb3, the first with the drawn MDAC's extraction in all six stages, the adc bench stopped with "timestep too small, cause unrecorded" at ff_cold (1.425 us) and in mismatch sample 2 (1.326 us), under the options that had passed every run on the schematic (gear, xtrtol=20, abstol=1e-10), so sndr at ff_cold and sndr_mismatch had no value and the run ended SIGNOFF FAIL. The loop deck stopped the same way at ff_cold on Magic's own netlist in signoff/couvra_mdac.toml, on refp, and passes with a 100 pA current tolerance (commit 489fa6d). Copies of that CI run's adc decks were rerun under ngspice outside the project tree, one thread each, with only the options changed. Both stops recur at the same instant, so they are deterministic. A rerun of the ff_cold case saving the stage outputs, comparator outputs and phases shows the stop 0.36 ns after the clock's rising edge, as stage 1's early phase p2e falls, with no comparator or logic output moving. Newton iterations of 100 instead of 10 a point (itl4) did not help either case. Trapezoidal integration at xtrtol=20 passed both but stopped at ss_cold (1.038 us), and its SNDR was 46.26 dB at typ and 40.65 dB at ss_hot against 47.39 and 47.69 dB with trapezoidal integration at xtrtol=7 (47.23 dB with gear at typ), so xtrtol=20 is too coarse for it. Gear at xtrtol=7 passed ff_cold (48.88 dB) and sample 2, and took 21 CPU minutes at typ. Trapezoidal integration at xtrtol=7 passed all seven runs of the configuration (typ 47.39, ss_hot 47.69, ss_cold 47.56, ff_cold 48.54, samples 49.31 and 48.88, 50 MS/s 47.73 dB) in 12.4 to 16.4 CPU minutes each, with six to twelve other runs on the 8 cores, and the adc decks now run it, with itl4=100 as tested. Why Newton fails at that edge is not found; a run that stops still fails its row.
 
+**Timestep too small in a reset gap.** In `make signoff` on commit 44ae9bd, the first whole-converter runs with the next stage's reset, the adc bench stopped at typ with "timestep too small" at 138.07 ns, inside a reset gap, under trapezoidal integration at xtrtol=7. On a copy of that deck under ngspice, one thread, gmin of 10 pS stopped at the same instant, trapezoidal integration at xtrtol=5 ended in 18.5 CPU minutes at 47.85 dB and 9.67 mW, and gear at xtrtol=7 in 22.4 minutes at 47.53 dB and 9.66 mW. The whole-converter decks now run trapezoidal integration at xtrtol=5. The 50 MS/s run then ended at typ at 48.36 dB and 9.83 mW (`signoff sim signoff/couvra.toml adc50 --corner typ`, commit c1621bd with that change).
+
 ## MDAC and OTA
 
 **OTA gain of 40 dB at ss_hot.** The NMOS cascodes of this kit give gm·ro of only 10 to 15 at 0.2 V, and the short input pair loads the folding nodes. The NMOS cascodes now have gain boosters (PMOS level-shift followers into NMOS pairs), which lifts the common-mode gain to 61 to 66 dB over the corners.
@@ -200,6 +202,8 @@ The figures in this section come from copies of the loop deck of `signoff sim si
 **No slew enhancer.** The budget's enhancer (Slew) was tried on exploration copies of the loop and residue decks with the OTA of commit 8c42b8a, outside the project: detectors on the summing nodes, on the folding nodes and on the boosters' level-shifted inputs, current mirrors rectifying the detector's excess current, and a small comparator whose outputs switch current sources on. The detectors gave a few uA of excess current, which reached the mirrors' outputs only after the summing nodes had mostly closed; mirrors biased to act sooner carried current at balance and cost gain, and some variants lost the operating point. An ideal 2.5 ns pulse at the start of amplify, switching about 130 uA into each output and out of each folding node, took the residue error at ss_cold from 1.028 to 0.967 % only on the same exploration decks, which emptied stage 2's plates with ideal switches, because after the boost the output still has most of its linear settling to do. No enhancer is in the circuit, and it is listed on signoff/pending (slew_enhancer). The variants' decks are not in the project, and their individual figures are not given here.
 
 **Loop deck's operating points at ff_cold.** On the redrawn MDAC's extraction, every operating point after the loop deck's transient failed gmin and source stepping at ff_cold, and ngspice's last resort, a pseudo-transient through the 1e12 H holds, returned outputs 0.68 V off the holds, which the deck's check voided (no figure at ff_cold). The deck now runs with gmin of 10 pS instead of 1 pS, under the 100 pS shunt that every node already has; a copy of the ff_cold deck then solved every level, with the level 0 gain at 65.7 dB.
+
+**Loop deck too slow at ss_hot.** The loop run at ss_hot in signoff/couvra_mdac.toml had not ended after 20 minutes in `make signoff` on commit 44ae9bd, so loop_phase_margin had no figure there. Every operating point of the redrawn MDAC's extraction fails plain Newton and is found by gmin stepping, and the deck gave Newton 1,000 iterations before each. With `itl1=100` and the replica level shift (xs1r, xs2r) cut to one finger of the level shift it copies, at a quarter of its current and the same density, a copy of the ss_hot deck ended in 6.3 CPU minutes (4.6 at ss_cold, 2.3 at ff_cold) with the same figures, and `noopiter` gave 6.5 minutes. The bench is still over its 5 minutes at ss_hot and is listed on signoff/pending (loop_bench_time). The replica's 19.5 uA less at typ is about 0.02 mW a stage.
 
 **Attempts at residue_error and ota_gain with the changed circuit.** Each row is one circuit, run with the residue and loop benches.
 

@@ -197,3 +197,8 @@ The plan was reviewed before design by reviewers who had only the specification,
      - serious
      - The make targets create build/venv, which sees the system's packages, install requirements.txt into it and put it first on the path; `.ci/run` reaches the same list through `make test`.
      - `make deps` and `make pytest` in a fresh clone with an empty HOME on Debian's Python, and `make adc` up to the start of its simulation (doc/design_notes.md).
+   * - C1
+     - Results read as the current circuit's, offsets lacked their bench position, and the unrun ff, 1.32 V, 100 C, where residue_error fails, went unnamed.
+     - minor
+     - README, datasheet and pending now name each.
+     - no run; documents only.

@@ -72,7 +72,7 @@ def test_table_rows_and_corners():
         ["sndr"] * 3 + ["power"] + ["residue_error"] * 3 + ["dnl"] * 3 + ["comparator_offset", "model_agreement_db"])
     assert all(row[3] == "not run" for row in rows)
     assert rows[3][2:] == ["typ", "not run", "9.5 |"]
-    assert rows[10][2] == "typ, temp=0, 3sigma of 30 samples"
+    assert rows[10][2] == "typ, temp=0, 3sigma of 30 samples, in the stage 2 to 6 position"
     assert rows[11][4] == "not run (no value of model_sndr, sndr_typ) |"
 
 

@@ -12,7 +12,7 @@ REFP,REFN ──► LADDER ──► thresholds and common-mode taps      BIAS �
 
 ## Results
 
-The first-stage MDAC is drawn (layout/couvra_mdac.py), and every bench of signoff/couvra.toml simulates its extraction in all six stages, with the fingers that Magic writes as separate devices merged back (tools/merge_fingers.py). The Extracted column below comes from `signoff run signoff/couvra.toml` in the clean-clone CI run of commit d9e60d7 (`.ci/run`, which ended green: SIGNOFF OPEN for signoff/couvra.toml and SIGNOFF PASS for signoff/couvra_mdac.toml); the CI run of commit 7b74228 gave the same transistor figures. The Schematic column comes from `make schematic-results` on a clean worktree of commit 7b74228 (circuits and transistor benches unchanged in d9e60d7), which runs every row with spice/couvra_mdac.sp in place of the extraction. Every other block is simulated from its schematic in both. Bold figures miss their row, and every row not met is on signoff/pending with its reason. The full table, with the model's rows and the power split, is in the [datasheet](doc/datasheet.md).
+The tables below are of the circuit of commit d9e60d7, before the reset of the next stage, the changed OTA and the redrawn MDAC; for the rows it names, signoff/pending gives the figures of the circuit as it stands, ff_hot (locked after that run, so with no column here) included. The first-stage MDAC is drawn (layout/couvra_mdac.py), and every bench of signoff/couvra.toml simulates its extraction in all six stages, with the fingers that Magic writes as separate devices merged back (tools/merge_fingers.py). The Extracted column below comes from `signoff run signoff/couvra.toml` in the clean-clone CI run of commit d9e60d7 (`.ci/run`, which ended green: SIGNOFF OPEN for signoff/couvra.toml and SIGNOFF PASS for signoff/couvra_mdac.toml); the CI run of commit 7b74228 gave the same transistor figures. The Schematic column comes from `make schematic-results` on a clean worktree of commit 7b74228 (circuits and transistor benches unchanged in d9e60d7), which runs every row with spice/couvra_mdac.sp in place of the extraction. Every other block is simulated from its schematic in both. Bold figures miss their row, and every row not met is on signoff/pending with its reason. The full table, with the model's rows and the power split, is in the [datasheet](doc/datasheet.md).
 
 | Row | Limit | typ schematic | typ extracted | ss_hot schematic | ss_hot extracted | ss_cold schematic | ss_cold extracted | ff_cold schematic | ff_cold extracted |
 |---|---|---|---|---|---|---|---|---|---|
@@ -26,7 +26,7 @@ The first-stage MDAC is drawn (layout/couvra_mdac.py), and every bench of signof
 | cm_phase_margin (deg) | 45 | 81.2 | 76.4 | 74.6 | 70.4 | 68.0 | 66.4 | 86.6 | 82.2 |
 | input_noise (uV, .noise estimate) | 350 | 233 | 233 | 272 | 272 | 236 | 236 | 225 | 225 |
 | bias_startup (us) | 2 | 0.92 | 0.92 | 0.96 | 0.96 | 0.99 | 0.99 | 0.89 | 0.89 |
-| comparator_offset (mV, mean and 3 sigma, 30 samples) | within 40 | -14.7 to +21.7 at 0 C, -15.5 to +28.2 at 100 C (the comparator has no layout, so both columns are its schematic) | | | | | | | |
+| comparator_offset (mV, mean and 3 sigma, 30 samples) | within 40 | -14.7 to +21.7 at 0 C, -15.5 to +28.2 at 100 C, in the stage 2 to 6 position; stage 1's pair is not in that bench (the comparator has no layout, so both columns are its schematic) | | | | | | | |
 | sndr_50msps (dB, stretch) | 43 | 47.57 | 47.73 | | | | | | |
 
 The extracted run printed SFDR 54.4 dB and ENOB 7.58 at typ, beta 0.404 (typ), 0.416 (ss_hot, ss_cold) and 0.394 (ff_cold) on the loop bench, a summing-node parasitic of 96 to 99 fF on the noise bench, and a residue still moving by 0.51 to 4.6 mV in the last nanosecond of amplify (settle_mv of the residue bench). In the schematic run both mismatch samples stopped in the operating point ("transient op failed, timestep too small"), which the extraction does not, so that cell has no figure; the cause is not found yet (signoff/pending). The drawn MDAC's own configuration, signoff/couvra_mdac.toml, ended SIGNOFF PASS in the same CI run: DRC with no violation, LVS matched, an area of 27,728 um2, loop_phase_margin on the extraction at every corner, and the layout fault caught. All four planted faults of signoff/couvra.toml were caught in that run: startup_gate (bias_startup), cmfb_sign (cm_phase_margin), cf_three_units (dnl, through the model) and logic_stage2_weight (logic_bench).
@@ -45,7 +45,7 @@ The rows of the real-number model, the logic bench and the stock flow, from the 
 
 The model's SNDR at the other corners, printed by the same runs, was 48.84 (ss_hot), 48.31 (ss_cold) and 48.15 dB (ff_cold). Outside CI, the planted Cf fault gave dnl_lsb 1.40 at typ and 1.76 at ss_hot on a patched copy of the tree (`signoff sim ... model`), and the stage-2-weight fault 7,494 failures on the logic bench.
 
-At the crossing corners that the specification's ranges allow beyond the locked four (sf, fs, ff at 1.08 V and 100 C, ss at 1.32 V and 0 C, ss_hot with best-case and ff_cold with worst-case passives), the residue, loop, offset and startup benches on the extracted MDAC gave the [crossing results](doc/crossings.md) (`make crossings`, commit 9dad2cf, whose circuits and benches are those of this head): residue_error misses at ff_hot_1v08 (0.502 %) and ss_hot_bcs (0.443 %), and ota_gain at ff_hot_1v08 (49.7 dB) and ss_hot_bcs (55.7 dB), both on signoff/pending; loop_phase_margin (74.6 deg or more), ota_ugf (297 MHz or more), cm_phase_margin, bias_startup and comparator_offset (3 sigma within -21.6 to +35.9 mV) hold at all six.
+At six crossing corners beyond the four corners locked at the time (sf, fs, ff at 1.08 V and 100 C, which is the locked ff_hot now, ss at 1.32 V and 0 C, ss_hot with best-case and ff_cold with worst-case passives), the residue, loop, offset and startup benches on the extracted MDAC gave the [crossing results](doc/crossings.md) (`make crossings`, commit 9dad2cf); they are of commit 9dad2cf's circuit, before the reset, the changed OTA and the redrawn MDAC. There residue_error misses at ff_hot_1v08 (0.502 %) and ss_hot_bcs (0.443 %), and ota_gain at ff_hot_1v08 (49.7 dB) and ss_hot_bcs (55.7 dB), both on signoff/pending; loop_phase_margin (74.6 deg or more), ota_ugf (297 MHz or more), cm_phase_margin, bias_startup and comparator_offset in the stage 2 to 6 position (3 sigma within -21.6 to +35.9 mV) hold at all six. These six are not all the crossings that the specification's ranges allow: ff at 1.32 V and 100 C is run neither by `make crossings` nor by CI, and residue_error fails there (a residue run on the extracted MDAC outside the project's runs), from the OTA's gain at the residue extremes, as at the locked corners (signoff/pending).
 
 ![Output spectrum at typ, 64 samples](doc/datasheet_spectrum.png)
 
